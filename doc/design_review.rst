@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work started. The reviewers had only the
+specification and the plan, and reported only faults they could show with a
+failing case. Every fault below was accepted and the plan was changed. No
+limit was eased.
+
+A second reading of the plan, with no simulation, raised three further cases.
+They are listed after the first round with what we found when we ran them.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ss_cold, 1.62 V, -20 C: with pfet_01v8 (\|VTH\| near 1.1 V) the input
+       pair's upper common-mode limit lands between 15 mV below and 65 mV
+       above vcm = 0.405 V
+     - high
+     - Input pair of the op-amp and of the comparator in pfet_01v8_lvt, tail
+       L of at least 2 µm, headroom inequalities in the sizing program use
+       the slow-cold threshold shift
+     - virtual_ground_margin row at every corner (opamp_ac)
+   * - tt, 1024 cycles: one count is 0.066 fC per cycle, while right-plate
+       switch charge is 0.25 to 0.45 fC and the comparator's kick on vcm adds
+       1 to 3 counts
+     - high
+     - Chopped loop (left-plate order and comparator sense swap for the
+       second half), own vcm tap for the comparator, half-size dummies
+     - conversion_typical and conversion_corners rows, and
+       ``make fixed-charge``, which prints the fixed charge per cycle with
+       chop held off and chopped
+   * - tt, 1024 cycles: the time average of ve1 reads 0.35 to 1.2 mV low
+       although its sampled value is right, so the reference code is 1.5 to
+       6 counts low for a perfect circuit
+     - high
+     - ve1 and ve8 are read 1 ns before the p1e and p2e switches open and
+       those samples are averaged, 1 pF MIM on each emitter
+     - conversion rows; tests/test_conversion.py checks the measurement on a
+       signal with a known kick, a factor of 2 and a swapped edge
+   * - Model, 1024 cycles, alpha = 12: at 0.67 C per count the extrapolated
+       trim line weights the trim codes' errors by 1.24 and 0.24, giving
+       +/-0.83 C where 0.6 C was budgeted
+     - medium
+     - 4096-cycle trim mode for the two trim codes, half a count added to
+       readings, budget restated
+     - trim_error row (model, not built yet and pending); the 4096 mode is
+       in rtl/sequencer.sv
+   * - ff_hot, en low: a start-up injector that stays on into the
+       power-down clamps draws 0.3 to 50 µA
+     - high
+     - en cuts the start-up path and forces its sense node off
+     - powerdown_current row at ff_hot on the real bias cell
+   * - Any corner, every node at zero: vbp = 0 turns the PMOS mirror on and
+       the core starts without help, so a start-up fault would pass
+     - high
+     - The startup bench holds en low for at least 2 µs with no initial
+       conditions and times from en rising
+     - iref_settling rows; the planted start-up fault must fail at every
+       corner
+   * - ff_hot, en low, clk running: a StrongARM left in evaluate sits at
+       mid-rail drawing tens of µA, or keeps toggling
+     - medium
+     - en holds the comparator in reset with its tail off and forces its
+       latch; the clock generator holds cclk while run is low
+     - powerdown bench, clk running after a conversion
+   * - tt schematic: a crossover GBW reads 13 % below gm1/(2 pi Cc) at 60
+       degrees of phase margin, and a padded gain reads 2.2 dB above the
+       fitted one
+     - medium
+     - The sizing tool writes the unpadded gain, GBW is A0 times f-3dB in
+       the tool and the testbench, PM is read at the crossover
+     - sizing_gain_error and sizing_gbw_error rows; a sizing test on a
+       two-pole response with a known A0 times f-3dB
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N = 1024, steady inputs: chop reverses the packets but not the
+       residue left on Cint at N/2, so each half ends on a whole count and
+       the code steps by two (N mu = 512.9 gives 512, 513.1 gives 514)
+     - high
+     - Cint's plates are swapped between the summing node and the output
+       when chop is asserted, so the residue changes sign with the packets.
+       The reference is an unchopped ideal modulator.
+     - conversion_typical and conversion_corners rows, against the
+       unchopped ideal code of benches/conversion.py
+   * - Trim taken at 1.8 V and readings at 1.62 or 1.98 V: a 10 % change of
+       emitter current moves VBE by 2.6 mV, about one count, which trim
+       can't remove
+     - medium
+     - The model will trim at 1.8 V and read from front-end runs at 1.62,
+       1.8 and 1.98 V, reporting the worst error, with a budget for the
+       reference's supply sensitivity
+     - Not built yet: the model is on the pending list with this rule
+   * - After a conversion, clk keeps running while en is low: a clock
+       generator without en keeps its phases and drivers switching, about
+       2.8 µA on VDDD, and a power-down figure of VDDA alone misses it
+     - high
+     - clk is gated by en at the clock generator's input, parking every
+       phase, and the powerdown bench measures VDDA plus VDDD
+     - powerdown_current row at ff_hot (benches/powerdown.sp)
