@@ -5,10 +5,15 @@ xmpinv enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218
 xmninv enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, drives two gates
 
 * CORE
-xmp1 vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2 $ long for output resistance, moderate inversion for headroom at ss_cold
-xmp2 vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=2 $ same two units as xmp1, the front end copies this diode
+xmp1a vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ long for output resistance, moderate inversion for headroom at ss_cold
+xmp1b vbn vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ repeated unit
+xmp2a vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ same two units as xmp1, the front end copies this diode
+xmp2b vbp vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ repeated unit
 xmn1 vbn vbn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ one unit, near weak inversion at 1 uA
-xmn2 vbp vbn vsrc vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 m=4 $ four units for the 1:4 ratio
+xmn2a vbp vbn vsrc vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ four units for the 1:4 ratio
+xmn2b vbp vbn vsrc vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ repeated unit
+xmn2c vbp vbn vsrc vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ repeated unit
+xmn2d vbp vbn vsrc vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ repeated unit
 xr1 vsrc r12 vssa sky130_fd_pr__res_high_po w=0.69 l=33 $ four segments of about 16 kOhm set 1 uA at tt
 xr2 r12 r23 vssa sky130_fd_pr__res_high_po w=0.69 l=33 $ same segment
 xr3 r23 r34 vssa sky130_fd_pr__res_high_po w=0.69 l=33 $ same segment
