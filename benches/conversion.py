@@ -56,7 +56,7 @@ def read_code(path):
             if len(fields) != 2:
                 raise MeasurementError(f"{path}:{number}: cannot read '{line.strip()}'")
             try:
-                values[fields[0]] = float(fields[1])
+                values[fields[0].split(".")[-1]] = float(fields[1])
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: not a number in '{line.strip()}'") from None
     for name in ("code", "finished", "cycles"):

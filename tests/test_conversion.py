@@ -110,6 +110,11 @@ def test_reads_the_deck_files():
     assert table["v(xtop.ve1)"][1] == pytest.approx(0.6489)
 
 
+def test_reads_names_with_their_plot():
+    code, cycles = conversion.read_code(os.path.join(CASES, "code_plot_names.txt"))
+    assert (code, cycles) == (20, 128)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(conversion.MeasurementError, match="missing"):
         conversion.read_table(str(tmp_path / "frontend.txt"), ["time"])
