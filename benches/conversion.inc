@@ -5,6 +5,9 @@
 
 .control
 set num_threads=1
+* The sequencer's XSPICE devices make ngspice drop trtol from 7 to 1, which doubles the run time
+* so the analog default is restored.
+set xtrtol=7
 save v(run) v(done) v(xtop.ve1) v(xtop.ve8) v(xtop.p1e) v(xtop.p2e) i(vdda) i(vddd)
 + v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11)
 tran 20n $&tstop

@@ -7,6 +7,9 @@ costherm power-down current after a 128-cycle conversion, clock running
 
 .control
 set num_threads=1
+* The sequencer's XSPICE devices make ngspice drop trtol from 7 to 1, which doubles the run time
+* so the analog default is restored.
+set xtrtol=7
 save v(done) v(en) i(vdda) i(vddd)
 tran 20n 200u
 
