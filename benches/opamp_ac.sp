@@ -42,9 +42,9 @@ xccmp out 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcsw out 0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * COMMON-MODE SWEEP
-* A second copy with out held at vcm and both inputs swept upward. Its supply current is the
-* fixed bias and output branches plus the tail, and the tail is read against the top of the
-* sweep, where the pair is cut off.
+* A second copy with out held at vcm and both inputs swept upward. Its supply current is the fixed
+* bias and output branches plus the tail, so the tail is that current less its value at the top of
+* the sweep, where the pair is cut off.
 vdd2 vdda2 0 {vdd}
 ibias2 ibias2 0 1u
 vcmx cmx 0 {vcm}
@@ -53,7 +53,7 @@ xdut2 vdda2 0 en cmx cmx out2 ibias2 opamp
 
 .control
 set num_threads=1
-save vdd#branch vdd2#branch out inn inp
+save vdd#branch vdd2#branch out inn inp vdda
 op
 let idd = -vdd#branch
 let idd_ua = idd*1e6
@@ -63,13 +63,16 @@ ac dec 40 0.01 1g
 let h = -v(out)/v(inn)
 let hdb = db(h)
 let hph = 180/pi*cph(h)
-meas ac gain_db find hdb at=0.01
+meas ac dc_db find hdb at=0.01
+let gain_db = dc_db
 let a0 = 10^(gain_db/20)
-let hdb3 = gain_db - 3
-meas ac f3db_hz when hdb=hdb3 fall=1
-meas ac fu_hz when hdb=0 fall=1
-meas ac phu find hph when hdb=0 fall=1
-let pm_deg = 180 + phu
+let hdb3 = gain_db - 3.0103
+meas ac corner when hdb=hdb3 fall=1
+meas ac unity when hdb=0 fall=1
+meas ac phase_unity find hph when hdb=0 fall=1
+let f3db_hz = corner
+let fu_hz = unity
+let pm_deg = 180 + phase_unity
 let gbw_hz = a0*f3db_hz
 echo "gain_db = $&gain_db"
 echo "f3db_hz = $&f3db_hz"
@@ -77,15 +80,16 @@ echo "gbw_hz = $&gbw_hz"
 echo "fu_hz = $&fu_hz"
 echo "pm_deg = $&pm_deg"
 
+* The sweep ends 0.3 V above vdd, so the pair is off there even with ff_hot leakage.
 op
 let vstart = v(inp)
-let vstop = vstart + 1.5
+let vstop = v(vdda) + 0.3
 set vcm = $&vstart
 dc vcmx $&vstart $&vstop 1m
 let itail = -vdd2#branch - (-vdd2#branch[length(vdd2#branch)-1])
 let itail_low = 0.99*itail[0]
-meas dc vtop when itail=itail_low fall=1
-let cm_margin_mv = 1000*(vtop - $vcm)
+meas dc top when itail=itail_low fall=1
+let cm_margin_mv = 1000*(top - $vcm)
 echo "cm_margin_mv = $&cm_margin_mv"
 .endc
 .end

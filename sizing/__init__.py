@@ -1,0 +1,1 @@
+"""Geometric-programming sizing of the costherm op-amp from ngspice sweeps of the kit's devices."""
