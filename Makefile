@@ -6,7 +6,7 @@ MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CELLS := bias frontend vcm opamp sampler comparator clockgen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl sizing test convert fixed-charge clean
+.PHONY: all setup rtl sizing sizing-monomial test convert fixed-charge clean
 
 all: rtl
 
@@ -21,8 +21,13 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	$(IVERILOG) -g2012 -o $@ $<
 
 # OP-AMP SIZING
+# Sweeps go to build/sizing/, the result to circuits/opamp.sizing.toml.
 sizing:
 	$(PYTHON) -m sizing
+
+# The published monomial formulation on the same sweeps, for the datasheet; writes build/sizing/ only
+sizing-monomial:
+	$(PYTHON) -m sizing --monomial
 
 # TESTS AND SIGN-OFF
 test: setup rtl
