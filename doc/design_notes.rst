@@ -30,6 +30,44 @@ Reference and front end
 - The bias cell first used m= for its 1:4 and mirror units. Copies made with
   m= share one mismatch draw, so the units are now repeated instances.
 
+Op-amp and sizing tool
+----------------------
+
+- The first cut had the bias diode M8 on an internal node instead of the
+  ibias port, so the mirrors were off and the gain read -38 dB. The diode now
+  sits on ibias.
+- In power-down, o1 was first pulled to vdda, which drove the mirror through
+  the reversed input pair and drew 62 µA at ff_hot. o1 and out are now pulled
+  to vssa by NMOS switches (0.14 nA at ff_hot).
+- With L = 1 µm on the loads and the pair the gain at ff_hot was 59.4 dB.
+  L = 2 µm gives 73 dB.
+- Upper-bound fits of gds/ID over the whole length range had 25 to 67 %
+  error, because the kit's binned models are not convex across bin edges in
+  L and log(gds/ID) turns concave in deep weak inversion. The tool now
+  enumerates L on the sweep grid with a fit per length and a narrower box per
+  device. The worst error is 5.1 % (gds), 1 % or less elsewhere.
+- SLSQP stopped with "positive directional derivative" on the program with
+  one constraint per fit plane. The program is solved by Kelley's cutting
+  planes with HiGHS linear programs, about 12 s for the 75 length
+  combinations.
+- The GBW constraint compared rad/s with Hz, and the sized design predicted
+  24 degrees of phase margin. The constraint was corrected.
+- A device with nf=4, w=16 drew 31 % less current than four w=4 units,
+  because the models bin on total width. Every transistor of the op-amp is
+  built from repeated nf=1 units 3 to 5 µm wide, like the swept device.
+- Phase margin was predicted at 66 degrees and simulated at 51. The long
+  pair's drain-gate capacitance puts a right-half-plane zero near the
+  unity-gain frequency. The tool now models gm - sCdg and requires gm/Cdg of
+  at least 8 times the unity-gain frequency on each signal device (68.75
+  predicted, 68.98 simulated at tt).
+- Phase margin at ff_hot fell to 59.0 degrees with the low passives, where Rz
+  drops. Rz went from 2/gm6 to 2.5/gm6 (31 kOhm), giving 61.7 degrees.
+- The common-mode sweep of opamp_ac first stopped at vcm + 1.5 V, only 15 mV
+  past the pair's turn-off at ff_hot. It now runs to vdd + 0.3 V.
+- ``text * comment`` at the end of a device line is not a comment in ngspice:
+  a ``w=9`` written after it changed the device. End-of-line comments use
+  ``$``.
+
 Conversion benches
 ------------------
 
