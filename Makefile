@@ -6,7 +6,7 @@ MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CELLS := bias frontend vcm opamp sampler comparator clockgen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl sizing sizing-monomial test convert fixed-charge clean
+.PHONY: all setup rtl sizing sizing-monomial test convert fixed-charge plots clean
 
 all: rtl
 
@@ -51,6 +51,11 @@ build/fixed_charge/run.sp: benches/fixed_charge.sp $(CELLS:%=circuits/%.spice)
 	echo '.temp 25' >> $@
 	for cell in $(CELLS); do echo ".include $(CURDIR)/circuits/$$cell.spice" >> $@; done
 	sed 1d $< | sed 's#$$ROOT#$(CURDIR)#g' >> $@
+
+# DATASHEET CURVES
+# Rewrites the committed PNG files in doc/ from typical-corner schematic runs.
+plots: setup
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build
