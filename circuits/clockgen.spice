@@ -71,8 +71,11 @@ xlate clock_late_n clock_late vddd vssd clockgen_inv
 xrunsync run clock_late en run_sync run_sync_n vddd vssd clockgen_flop
 
 * PHASE SOURCES
+* Phase 2 is gated by the fast clock_late and by run_sync_n, which both block it at the edge where
+* run_sync changes. The slow clock_late_n would let it glitch there.
 xsource1 clock_late run run_sync source1_n vddd vssd clockgen_nand3
-xsource2 clock_late_n run_sync source2_n vddd vssd clockgen_nand2
+xsource2 clock_late run_sync_n source2 vddd vssd clockgen_nor2
+xsource2_n source2 source2_n vddd vssd clockgen_inv
 
 * PHASE 1
 xearly1 source1_n hold2 early1 vddd vssd clockgen_nor2

@@ -27,8 +27,8 @@ xina drain_a gate_a tail vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=
 xinb drain_b gate_b tail vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matches xina
 
 * REGENERATION
-xlpa out_a out_b drain_a vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ lvt keeps the latch fast at 1.62 V
-xlpb out_b out_a drain_b vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xlpa out_a out_b drain_a vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ not lvt, which leaks 0.6 uA at ff_hot while the other side is high
+xlpb out_b out_a drain_b vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xlna out_a out_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ fast pull-down of the losing side
 xlnb out_b out_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
 

@@ -56,6 +56,13 @@ xsb1 plate_b sw sum vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * RESET
 xrst sum rst out vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ held for 2 cycles, minimum width
 
+* PARKING DURING RESET
+* Every plate is held at its first phase-1 voltage while rst is high. Left floating, the plates
+* would dump a large charge into vcm when the first phase 1 closes.
+xpark_right right_plate rst vcm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, 2 us to settle
+xpark_delta delta_plate rst ve1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, 0.1 us into 600 fF at ss_cold
+xpark_vbe vbe_plate rst vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum
+
 * WIRE LOADS
 cwright right_plate vssa 4f
 cwdelta delta_plate vssa 4f
