@@ -20,10 +20,10 @@ meas tran done_at when v(done)=$&half rise=1
 let idle_from = done_at + 20u
 let idle_to = done_at + 40u
 meas tran en_peak max v(en) from=$&idle_from to=$&idle_to
-meas tran analog_na avg i(vdda) from=$&idle_from to=$&idle_to
-meas tran digital_na avg i(vddd) from=$&idle_from to=$&idle_to
-let idda_na = -analog_na * 1e9
-let iddd_na = -digital_na * 1e9
+meas tran analog_current avg i(vdda) from=$&idle_from to=$&idle_to
+meas tran digital_current avg i(vddd) from=$&idle_from to=$&idle_to
+let idda_na = -analog_current * 1e9
+let iddd_na = -digital_current * 1e9
 let idd_na = idda_na + iddd_na
 echo "idda_na = $&idda_na"
 echo "iddd_na = $&iddd_na"
