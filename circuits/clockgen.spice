@@ -63,7 +63,7 @@ xgated clock_n clock_gated vddd vssd clockgen_inv
 
 * DELAYED CLOCK
 * Delayed so that run, which follows the clock edge by a few ns, is settled when it is sampled.
-xdelay clock_gated clock_ramp vssd clockgen_rc length=50 side=12
+xdelay clock_gated clock_ramp vssd clockgen_rc length=60 side=12
 xlate_n clock_ramp clock_late_n vddd vssd clockgen_slow
 xlate clock_late_n clock_late vddd vssd clockgen_inv
 
@@ -81,7 +81,7 @@ xsource2_n source2 source2_n vddd vssd clockgen_inv
 xearly1 source1_n hold2 early1 vddd vssd clockgen_nor2
 xp1eb early1 p1eb vddd vssd clockgen_drive
 xp1e p1eb p1e vddd vssd clockgen_drive
-xtrail1 p1e trail1_ramp vssd clockgen_rc length=18 side=10
+xtrail1 p1e trail1_ramp vssd clockgen_rc length=20 side=10
 xtrail1_n trail1_ramp trail1_n vddd vssd clockgen_slow
 xphase1 p1eb trail1_n phase1 vddd vssd clockgen_nand2
 
@@ -89,16 +89,16 @@ xphase1 p1eb trail1_n phase1 vddd vssd clockgen_nand2
 xearly2 source2_n hold1 early2 vddd vssd clockgen_nor2
 xp2eb early2 p2eb vddd vssd clockgen_drive
 xp2e p2eb p2e vddd vssd clockgen_drive
-xtrail2 p2e trail2_ramp vssd clockgen_rc length=18 side=10
+xtrail2 p2e trail2_ramp vssd clockgen_rc length=20 side=10
 xtrail2_n trail2_ramp trail2_n vddd vssd clockgen_slow
 xphase2 p2eb trail2_n phase2 vddd vssd clockgen_nand2
 
 * NON-OVERLAP
 * A phase may start only after the other late phase has been low for the gap.
-xgap1 phase1 hold1_ramp vssd clockgen_rc length=30 side=14
+xgap1 phase1 hold1_ramp vssd clockgen_rc length=34 side=14
 xhold1_n hold1_ramp hold1_n vddd vssd clockgen_slow
 xhold1 hold1_n hold1 vddd vssd clockgen_inv
-xgap2 phase2 hold2_ramp vssd clockgen_rc length=30 side=14
+xgap2 phase2 hold2_ramp vssd clockgen_rc length=34 side=14
 xhold2_n hold2_ramp hold2_n vddd vssd clockgen_slow
 xhold2 hold2_n hold2 vddd vssd clockgen_inv
 
