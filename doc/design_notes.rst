@@ -68,6 +68,37 @@ Op-amp and sizing tool
   a ``w=9`` written after it changed the device. End-of-line comments use
   ``$``.
 
+Sampler, comparator and clock generator
+---------------------------------------
+
+- The clock generator drew 5.3 µA with en low at ff_hot. pfet_01v8 at
+  L = 0.15 µm leaks about 116 nA/µm there, against 13 pA/µm at L = 0.25 µm.
+  Every PMOS of the clock generator and the comparator is now L = 0.25 µm
+  (3.2 nA).
+- The comparator burned 0.78 µW at ff_hot, because its lvt cross-coupled
+  PMOS leak about 0.6 µA while the other side is high. They are now regular
+  pfet_01v8 at L = 0.25 µm (0.18 µW).
+- 1 mV decisions always gave q = 1. Unequal source impedances turned the
+  tail's kick into about 5 mV of differential input. Equal poly and MIM
+  filters (about 4 ns) now sit in front of the input swap, and the pair was
+  halved to W = 1 µm.
+- chop from the sequencer changes at the clock's rising edge, while the
+  previous phase 2 has not closed, so it changed the steering of the last
+  packet before the midpoint. It is retimed inside the clock generator and
+  taken when p2e opens. Taking it on p1e glitched d1 against d8 at the start
+  of phase 1.
+- A 3 ns p2e glitch appeared at the start of run, because phase 2 was gated
+  by the slow delayed clock while run_sync rose. Phase 2 is now
+  NOR(clock_late, run_sync_n).
+- Plates left floating during int_rst dumped charge into vcm, worth about
+  two packets in the first cycle. Every plate is now parked at its first
+  phase-1 voltage while rst is high.
+- The delayed clock led run by only 8.3 ns at ff_hot with low passives. The
+  delay RC was lengthened (9.6 ns).
+- cclk was first derived from p1e, which at ss_cold left bs valid later than
+  50 ns after the clock edge. cclk now rises when p2e has opened and falls
+  at the end of phase 1.
+
 Conversion benches
 ------------------
 
