@@ -11,7 +11,8 @@ set num_threads=1
 * so the analog default is restored.
 set xtrtol=7
 save v(done) v(en) i(vdda) i(vddd)
-tran 20n 200u
+* The short step keeps the conversion's latches right, as in the conversion benches.
+tran 20n 200u 0 2n
 
 * IDLE WINDOW
 * The window opens 20 us after DONE so that the discharge of the decoupling capacitors has ended;
