@@ -1,0 +1,239 @@
+costherm datasheet
+==================
+
+costherm is a duty-cycled temperature sensor for SKY130. It wakes from
+power-down on a start request, lets its bias and front end settle for 20
+clock cycles, and converts in 128, 256, 1024 or 4096 cycles of a 1 MHz clock.
+The 1024-cycle count is the 10-bit reading. Two-point trim at 0 and 85 C maps
+the count to temperature.
+
+Every figure below comes from a schematic simulation with estimated wire
+loads and junction areas. Nothing is drawn yet, so there is no extracted
+figure. The run behind each figure is named in its row.
+
+Operation
+---------
+
+A pnp front end gives VBE from one device (ve1) and a PTAT difference
+ΔVBE = ve1 - ve8 from a 1:8 emitter ratio, both at about 2.5 µA. Each clock
+cycle the sampler moves one charge packet into the integrator capacitor:
+
+- bs = 0: +12 Cu ΔVBE, from the 12-unit array switched from ve1 to ve8
+- bs = 1: -Cu VBE, from one unit switched from VSSA to ve1
+
+The comparator decides bs from the sign of the integrator output, and the
+count of ones over N cycles is the result. The loop balances at
+
+    mu = 12 ΔVBE / (12 ΔVBE + VBE)
+
+which runs from 0.41 at -20 C to 0.60 at 105 C (tt, 1.8 V), about
+0.67 C per count at 1024 cycles.
+
+The loop is chopped. For the second half of each conversion the sequencer
+asserts chop. The clock generator then swaps the two phases of every left
+plate, swaps the comparator's inputs and swaps the plates of Cint between
+the summing node and the output. The packets, the comparator's sense and
+the residue on Cint all change sign together, so charge that is the same in
+every cycle cancels over a conversion and the count keeps exactly the steps
+of an unchopped modulator.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdda, vssa
+     - supply
+     - analog supply, 1.62 to 1.98 V
+   * - vddd, vssd
+     - supply
+     - clock generator and switch drivers, same range as vdda
+   * - clk
+     - input
+     - 1 MHz conversion clock
+   * - en
+     - input
+     - analog enable from the sequencer, high while awake
+   * - run
+     - input
+     - high for the N conversion cycles
+   * - chop
+     - input
+     - high for the second half of a conversion
+   * - int_rst
+     - input
+     - integrator reset, two cycles before run
+   * - bs
+     - output
+     - comparator decision, valid within 50 ns of the rising clock edge
+
+The sequencer (rtl/sequencer.sv) has these ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - clock, asynchronous reset to IDLE
+   * - start
+     - input
+     - conversion request, ignored while a conversion runs
+   * - len[1:0]
+     - input
+     - 0: 128, 1: 256, 2: 1024, 3: 4096 cycles
+   * - bs
+     - input
+     - comparator decision, counted on the falling clock edge
+   * - en, run, chop, int_rst
+     - output
+     - to the analog core
+   * - done
+     - output
+     - high while the result is held
+   * - result[11:0]
+     - output
+     - count of ones, saturated at 1023 in the 1024-cycle mode
+
+Sequence
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Cycles
+     - en
+     - run
+     - chop
+     - int_rst
+   * - IDLE
+     - until start
+     - 0
+     - 0
+     - 0
+     - 0
+   * - WAKE
+     - 20
+     - 1
+     - 0
+     - 0
+     - 0
+   * - RESET
+     - 2
+     - 1
+     - 0
+     - 0
+     - 1
+   * - CONVERT
+     - N
+     - 1
+     - 1
+     - second N/2
+     - 0
+   * - DONE
+     - until start
+     - 0
+     - 0
+     - 0
+     - 0
+
+Characteristics
+---------------
+
+CHARACTERISTICS_TABLE
+
+Curves
+------
+
+.. image:: frontend_temperature.png
+
+VBE and ΔVBE of the front end over temperature at tt, 1.8 V, from the bias
+and front-end schematics (``make plots``).
+
+.. image:: opamp_open_loop.png
+
+Open-loop response of the integrator's op-amp at tt, 1.8 V, 25 C, into the
+integrator load (``make plots``).
+
+Op-amp sizing
+-------------
+
+The op-amp is a two-stage Miller amplifier with a pfet_01v8_lvt input pair,
+an NMOS mirror load and an NMOS common-source second stage, all built from
+repeated nf=1 units. ``make sizing`` sweeps nfet_01v8 and pfet_01v8_lvt in
+ngspice at tt, 25 C, fits each quantity as a convex piecewise-linear function
+(a maximum of affine planes) in log space per channel length, and solves the
+program for the highest GBW at 7 µA. gds, VDSAT and \|VGS\| are upper-bound
+fits and 1/gm a convex fit. The gain constraint is padded by the worst fit
+error (5.1 %, on gds), and the predicted gain written to
+circuits/opamp.sizing.toml is the unpadded one.
+
+We changed three things from the published monomial formulation
+(Hershenson, Boyd and Lee, "Optimal design of a CMOS op-amp via geometric
+programming", IEEE TCAD 2001):
+
+- Monomial device models cannot follow the short-channel devices. On the
+  same sweeps a single monomial misses gds/ID by up to 75 %, where the
+  piecewise-linear fits stay within 5.1 %.
+- The long input pair's drain-gate capacitance puts a right-half-plane zero
+  near the unity-gain frequency. The program models gm - sCdg and requires
+  gm/Cdg of at least 8 times the unity-gain frequency on each signal device.
+  Without it the predicted phase margin was 66 degrees against 51 simulated.
+- GBW is A0 times f-3dB in the tool and in the testbench, and the phase
+  margin is read at the unity-gain crossover.
+
+Both formulations were run on the same sweeps (``make sizing`` and
+``make sizing-monomial``) and the resulting op-amps simulated at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fits
+     - Predicted gain
+     - Simulated gain
+     - Predicted GBW
+     - Simulated GBW
+   * - monomial
+     - 77.08 dB
+     - 78.59 dB
+     - 9.28 MHz
+     - 9.62 MHz
+   * - piecewise linear
+     - 78.14 dB
+     - 78.61 dB
+     - 9.59 MHz
+     - 9.65 MHz
+
+The sizing tool predicts the typical corner only. At ff, 105 C and 1.62 V,
+a crossing that no sign-off corner holds, the gain falls to 63.4 dB because
+the pair's VSD drops to 0.20 V. The tool checks pair headroom at tt values
+plus the slow-cold shift, so a fast-hot headroom constraint is still to be
+added.
+
+Not built yet
+-------------
+
+These parts of the specification are not built yet and stand in
+signoff/pending, which every CI run prints:
+
+- The model (quantization, kT/C noise, integrator leak, pnp spread and
+  two-point trim) and with it the trim_error row. Its trim must be taken at
+  1.8 V and its readings from front-end runs at 1.62, 1.8 and 1.98 V, with
+  the worst error reported, because trim can't remove a VBE shift between
+  trim and use. The schematic reference moves by 4 to 6 % over the supply
+  range, which shifts VBE by 0.78 mV and ΔVBE by under 10 µV from 1.62 to
+  1.98 V (startup bench deck in scratch, every corner), about 0.3 count or
+  0.2 C over the whole range. The model's budget carries it.
+- The model's agreement with the 128-cycle transistor conversion
+  (model_agreement).
+- The sequencer's self-checking bench, its reset test and its run through
+  the stock OpenROAD flow.
+- The op-amp layout, and so every extracted figure.
+- The planted faults for swapped pnps, the layout and the logic.
