@@ -99,6 +99,29 @@ Sampler, comparator and clock generator
   50 ns after the clock edge. cclk now rises when p2e has opened and falls
   at the end of phase 1.
 
+Open: step sensitivity of the comparator
+----------------------------------------
+
+- The StrongARM regenerates in well under 1 ns. With steps of 2 ns or more
+  the implicit integration damps that regeneration, so the latch rests near
+  balance (out_a and out_b near 0.74 V) for 30 to 60 ns and tips either way.
+  In a 128-cycle run at tt with the benches' 2 ns step one decision came out
+  q = 1 with the integrator 180 mV below vcmc, and bs settled as late as
+  116 ns after the clock edge. The codes still land within a count of the
+  ideal (62 against 61 at 128 cycles, 491 against 490 at 1024), but the code
+  moves by a count or two with numerical detail (``.option bypass=1`` gave
+  64). Not fixed. The next comparator should make its decision a unique DC
+  solution, for example a continuously biased preamplifier that tracks the
+  integrator through phase 2 and feeds a latch gated by cclk.
+- Transmission-gate latches in place of the six-NAND flip-flops cut the
+  clock generator from 290 to 198 devices, but their small storage node
+  flipped when the latch closed at 2 ns steps, giving 11 spurious p2e
+  pulses during wake. The six-NAND flip-flops stay.
+- Phase 2 is blocked by the same delayed clock that clocks the run
+  flip-flop, and stays clean only because the flip-flop is slower than the
+  NOR gate. Blocking it with the inverted delayed clock, which falls first,
+  makes the order causal. This change is not in the design yet.
+
 Conversion benches
 ------------------
 
@@ -113,3 +136,14 @@ Conversion benches
 - ngspice drops trtol from 7 to 1 as soon as XSPICE devices are present, which
   doubled the run time of a conversion (2 s per cycle at tt). The conversion
   and power-down benches restore 7 with ``set xtrtol=7``.
+- With a 20 ns maximum step, flip-flops in the clock generator and the
+  comparator's latch settled in the wrong state when a step of 3 to 15 ns
+  spanned their trigger edge: p2e went missing in 4 of 128 cycles and sw
+  flipped in the middle of a conversion. A 5 ns cap was not enough. The
+  sensor benches hold the step to 2 ns, which makes a 1024-cycle conversion
+  take about 28 minutes on one thread.
+- Breakpoints every 5 ns in a window after each clock edge, with 20 ns steps
+  elsewhere, ran a 128-cycle conversion 1.5 times faster but gave code 117
+  against 76 at ff_hot, so we did not keep them. ``.option bypass=1`` ran
+  15 % faster but moved the tt code from 62 to 64, so we did not keep it
+  either.
