@@ -122,6 +122,22 @@ Open: step sensitivity of the comparator
   NOR gate. Blocking it with the inverted delayed clock, which falls first,
   makes the order causal. This change is not in the design yet.
 
+Open: comparator at ss_cold
+---------------------------
+
+- At ss_cold (1.62 V, -20 C) the 128-cycle code is 86 against an ideal 53.
+  A 60 µs run that saved the integrator and the decisions shows the
+  comparator holding q = 0 while the integrator output is 85 to 285 mV above
+  vcmc, and deciding q = 1 only from about 250 mV. The StrongARM's
+  cross-coupled PMOS are pfet_01v8, whose threshold is near 1.1 V there,
+  stacked under the tail and the input pair on a 1.62 V supply.
+- With the cross-coupled PMOS changed to pfet_01v8_lvt at L = 0.5 µm (a
+  scratch run only, not in the design) the comparator errs the other way,
+  deciding q = 1 with the output 100 to 260 mV below vcmc, so the stack's
+  headroom alone does not explain it. Not fixed. The comparator needs a
+  redesign for the slow-cold corner, together with the step sensitivity
+  above.
+
 Conversion benches
 ------------------
 
