@@ -147,7 +147,97 @@ Sequence
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+Figures are from the schematic, run by ``signoff run signoff/costherm.toml``
+in the CI run of 2026-12-25 on commit a7395ac, at tt (1.8 V, 25 C), ss_cold
+(1.62 V, -20 C, passives high) and ff_hot (1.98 V, 105 C, passives low).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply, VDDA and VDDD
+     - 
+     - 1.62 to 1.98 V
+     - 
+     - 
+   * - Clock
+     - 
+     - 1 MHz
+     - 
+     - 
+   * - Op-amp DC gain, integrator load
+     - at least 60 dB
+     - 78.6
+     - 79.8
+     - 73.2 dB
+   * - Op-amp phase margin, unity feedback
+     - at least 55 deg
+     - 69.0
+     - 74.8
+     - 61.7 deg
+   * - Op-amp gain-bandwidth (A0 f-3dB)
+     - 
+     - 9.65
+     - 9.83
+     - 9.20 MHz
+   * - Op-amp supply current
+     - 
+     - 7.0
+     - 7.0
+     - 7.0 µA
+   * - Virtual-ground margin
+     - at least 50 mV
+     - 515
+     - 272
+     - 792 mV
+   * - Reference settling after enable
+     - at most 20 µs
+     - 0.71
+     - 0.84
+     - 0.62 µs
+   * - Front-end settling after enable
+     - at most 20 µs
+     - 3.54
+     - 4.23
+     - 2.93 µs
+   * - 128-cycle code against ideal
+     - at most 2 counts
+     - 1
+     - 33
+     - 1 count
+   * - 128-cycle code / ideal code
+     - 
+     - 62 / 61
+     - 86 / 53
+     - 75 / 76
+   * - Active power while converting
+     - at most 130 µW at tt
+     - 36.7
+     - 25.4
+     - 59.6 µW
+   * - Power-down current, VDDA + VDDD
+     - at most 300 nA at ff_hot
+     - 
+     - 
+     - 3.9 nA
+
+The 1024-cycle conversion runs at tt only: CONVERT_1024_SENTENCE
+
+The 128-cycle conversion misses its limit at ss_cold. There the comparator
+holds q = 0 until the integrator output is about 250 mV above vcmc, so the
+loop settles around a large offset (doc/design_notes.rst). This row stands
+in signoff/pending.
+
+With equal front-end inputs the fixed charge per cycle at tt is -1.14 fC
+with chop held off and -0.006 fC chopped (``make fixed-charge``, 64 cycles
+each), against 0.066 fC for one count at 1024 cycles.
+
+The op-amp's gain in 10 mismatch samples at tt ranges from 78.46 to
+78.72 dB, and the reference settles within 0.68 to 0.79 µs in 10 samples.
 
 Curves
 ------
@@ -229,8 +319,9 @@ signoff/pending, which every CI run prints:
   the worst error reported, because trim can't remove a VBE shift between
   trim and use. The schematic reference moves by 4 to 6 % over the supply
   range, which shifts VBE by 0.78 mV and ΔVBE by under 10 µV from 1.62 to
-  1.98 V (startup bench deck in scratch, every corner), about 0.3 count or
-  0.2 C over the whole range. The model's budget carries it.
+  1.98 V (scratch runs of the bias and front end at every corner, outside
+  CI), about 0.3 count or
+  0.2 C over the whole range, which the model's budget must carry.
 - The model's agreement with the 128-cycle transistor conversion
   (model_agreement).
 - The sequencer's self-checking bench, its reset test and its run through

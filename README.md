@@ -41,7 +41,40 @@ with Icarus.
 Results
 -------
 
-RESULTS_TABLE
+All figures are from the schematic (estimated wire loads and junction
+areas), judged by `signoff run signoff/costherm.toml` in the CI run of
+2026-12-25 on commit a7395ac. "Worst" is the worst corner of tt (1.8 V,
+25 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 105 C,
+passives low), and of 10 mismatch samples where the row has them.
+
+| Figure | Limit | Value | Source | Status |
+|---|---|---|---|---|
+| Op-amp DC gain, integrator load | at least 60 dB | 73.2 dB (ff_hot), 78.6 dB tt | schematic | met |
+| Op-amp phase margin, unity feedback | at least 55 deg | 61.7 deg (ff_hot), 69.0 deg tt | schematic | met |
+| Op-amp DC gain, 10 mismatch samples | at least 60 dB | 78.5 dB | schematic | met |
+| Virtual-ground margin | at least 50 mV | 272 mV (ss_cold) | schematic | met |
+| Gain against the sizing tool, tt | at most 2 dB | 0.47 dB | schematic | met |
+| GBW against the sizing tool, tt | at most 15 % | 0.69 % | schematic | met |
+| Reference settling after enable | at most 20 us | 0.84 us (ss_cold) | schematic | met |
+| Front-end settling after enable | at most 20 us | 4.23 us (ss_cold) | schematic | met |
+| Reference settling, 10 mismatch samples | at most 20 us | 0.79 us | schematic | met |
+| 1024-cycle code against ideal, tt | at most 6 counts | CONVERT_1024 | schematic | CONVERT_1024_STATUS |
+| 128-cycle code against ideal | at most 2 counts | 1 (tt), 33 (ss_cold), 1 (ff_hot) | schematic | unmet at ss_cold, pending |
+| Active power, tt | at most 130 uW | 36.7 uW | schematic | met |
+| Power-down current, VDDA + VDDD, ff_hot | at most 300 nA | 3.9 nA | schematic | met |
+| 128-cycle code against the model | at most 1 count | none | model not built | pending |
+| Error after two-point trim | at most 2.5 C | none | model not built | pending |
+
+The start-up fault planted by tests/faults/startup_never_fires.patch must
+fail the reference-settling row at every corner. The open items, each with
+its reason, are in signoff/pending, and CI prints them. The last line of
+that CI run is SIGNOFF OPEN, not SIGNOFF PASS: the sensor is not signed off.
+
+The fixed charge per cycle with equal front-end inputs, from
+`make fixed-charge` at tt, is -1.14 fC with chop held off and -0.006 fC
+chopped (one count at 1024 cycles is about 0.066 fC). The datasheet is
+doc/datasheet.rst, the design review doc/design_review.rst and the design
+failures met doc/design_notes.rst.
 
 Set-up and use
 --------------
