@@ -148,7 +148,7 @@ Characteristics
 ---------------
 
 Figures are from the schematic, run by ``signoff run signoff/costherm.toml``
-in the CI run of 2026-12-25 on commit a7395ac, at tt (1.8 V, 25 C), ss_cold
+in the CI run of 2026-12-25 on commit bff9b43, at tt (1.8 V, 25 C), ss_cold
 (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 105 C, passives low).
 
 .. list-table::
@@ -225,7 +225,10 @@ in the CI run of 2026-12-25 on commit a7395ac, at tt (1.8 V, 25 C), ss_cold
      - 
      - 3.9 nA
 
-The 1024-cycle conversion runs at tt only: CONVERT_1024_SENTENCE
+The 1024-cycle conversion runs at tt only. Its code is 490 against an ideal
+490, at 36.7 µW. A run of the same deck outside CI gave 491, a count apart,
+which is the step sensitivity recorded in doc/design_notes.rst. The run takes
+about 28 minutes on one thread, above the 20 minutes aimed at.
 
 The 128-cycle conversion misses its limit at ss_cold. There the comparator
 holds q = 0 until the integrator output is about 250 mV above vcmc, so the

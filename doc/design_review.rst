@@ -7,7 +7,8 @@ failing case. Every fault below was accepted and the plan was changed. No
 limit was eased.
 
 A second reading of the plan, with no simulation, raised three further cases.
-They are listed after the first round with what we found when we ran them.
+Each held for the plan. They are listed after the first round with what the
+runs of the built design showed.
 
 First round
 -----------
@@ -99,7 +100,9 @@ Second reading
        when chop is asserted, so the residue changes sign with the packets.
        The reference is an unchopped ideal modulator.
      - conversion_typical and conversion_corners rows, against the
-       unchopped ideal code of benches/conversion.py
+       unchopped ideal code of benches/conversion.py. With the plate swap the
+       1024-cycle code at tt is 490 against an unchopped ideal of 490
+       (CI run of 2026-12-25, schematic)
    * - Trim taken at 1.8 V and readings at 1.62 or 1.98 V: a 10 % change of
        emitter current moves VBE by 2.6 mV, about one count, which trim
        can't remove
@@ -114,4 +117,6 @@ Second reading
      - high
      - clk is gated by en at the clock generator's input, parking every
        phase, and the powerdown bench measures VDDA plus VDDD
-     - powerdown_current row at ff_hot (benches/powerdown.sp)
+     - powerdown_current row at ff_hot (benches/powerdown.sp). With clk
+       running after a conversion, VDDA draws 0.63 nA and VDDD 3.26 nA
+       (CI run of 2026-12-25, schematic)

@@ -43,7 +43,7 @@ Results
 
 All figures are from the schematic (estimated wire loads and junction
 areas), judged by `signoff run signoff/costherm.toml` in the CI run of
-2026-12-25 on commit a7395ac. "Worst" is the worst corner of tt (1.8 V,
+2026-12-25 on commit bff9b43. "Worst" is the worst corner of tt (1.8 V,
 25 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 105 C,
 passives low), and of 10 mismatch samples where the row has them.
 
@@ -58,7 +58,7 @@ passives low), and of 10 mismatch samples where the row has them.
 | Reference settling after enable | at most 20 us | 0.84 us (ss_cold) | schematic | met |
 | Front-end settling after enable | at most 20 us | 4.23 us (ss_cold) | schematic | met |
 | Reference settling, 10 mismatch samples | at most 20 us | 0.79 us | schematic | met |
-| 1024-cycle code against ideal, tt | at most 6 counts | CONVERT_1024 | schematic | CONVERT_1024_STATUS |
+| 1024-cycle code against ideal, tt | at most 6 counts | 0 (490 against 490) | schematic | met |
 | 128-cycle code against ideal | at most 2 counts | 1 (tt), 33 (ss_cold), 1 (ff_hot) | schematic | unmet at ss_cold, pending |
 | Active power, tt | at most 130 uW | 36.7 uW | schematic | met |
 | Power-down current, VDDA + VDDD, ff_hot | at most 300 nA | 3.9 nA | schematic | met |
