@@ -116,7 +116,9 @@ Open: step sensitivity of the comparator
 - Transmission-gate latches in place of the six-NAND flip-flops cut the
   clock generator from 290 to 198 devices, but their small storage node
   flipped when the latch closed at 2 ns steps, giving 11 spurious p2e
-  pulses during wake. The six-NAND flip-flops stay.
+  pulses during wake. The six-NAND flip-flops stay. A 254-device version
+  that kept them, with AOI22 steering and a shared hold chain, gave code 55
+  against an ideal 61 at tt, so it was not kept either.
 - Phase 2 is blocked by the same delayed clock that clocks the run
   flip-flop, and stays clean only because the flip-flop is slower than the
   NOR gate. Blocking it with the inverted delayed clock, which falls first,
