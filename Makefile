@@ -1,14 +1,16 @@
 PYTHON ?= python3
 NGSPICE ?= ngspice
 IVERILOG ?= iverilog
+MAGIC ?= magic
+PYTHON_EXE ?= python3
 PDK_ROOT ?= /opt/pdk
 MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CELLS := bias frontend vcm opamp sampler comparator clockgen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl sizing sizing-monomial test convert fixed-charge plots clean
+.PHONY: all setup rtl layout layout-plot sizing sizing-monomial test convert step-check fixed-charge plots clean
 
-all: rtl
+all: rtl layout
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,6 +22,17 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $<
 
+# OP-AMP LAYOUT
+# Magic draws the cell from the kit's generators. The GDS stays under build/ and is never committed.
+layout: build/layout/opamp.gds
+
+build/layout/opamp.gds: layout/opamp.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+
+# Rewrites the committed doc/opamp_layout.png
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
 # OP-AMP SIZING
 # Sweeps go to build/sizing/, the result to circuits/opamp.sizing.toml.
 sizing:
@@ -30,13 +43,25 @@ sizing-monomial:
 	$(PYTHON) -m sizing --monomial
 
 # TESTS AND SIGN-OFF
-test: setup rtl
+test: setup rtl layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ONE 1024-CYCLE CONVERSION AT TYPICAL
 convert: setup rtl
 	signoff sim signoff/costherm.toml convert_1024 --corner tt
+
+# STEP CHECK
+# convert_128 at tt at the default step control and with a 0.5 ns step cap, about 20 minutes outside
+# CI. The codes must agree within one count; the capped deck exists only under build/.
+STEP_DIR := build/step_check
+
+step-check: setup rtl
+	mkdir -p $(STEP_DIR)
+	sed 's#benches/conversion.inc#$(STEP_DIR)/conversion_capped.inc#' benches/convert_128.sp > $(STEP_DIR)/convert_128_capped.sp
+	sed 's/^tran \([^ ]*\) \([^ ]*\).*/tran \1 \2 0 0.5n/' benches/conversion.inc > $(STEP_DIR)/conversion_capped.inc
+	grep -q '^tran .* 0 0.5n$$' $(STEP_DIR)/conversion_capped.inc
+	$(PYTHON) benches/step_check.py $(STEP_DIR)/run
 
 # FIXED CHARGE PER CYCLE, TYPICAL
 # Not a sign-off bench: it prints a figure for the datasheet and gates nothing.

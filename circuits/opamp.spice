@@ -1,6 +1,7 @@
 .subckt opamp vdda vssa en inp inn out ibias
 * Sizes from opamp.sizing.toml. Every transistor is built from nf=1 units of 3 to 5 um, because the
 * kit bins its models on the total width of an nf device and the sizing fits are made on 4 um units.
+* The input pair is the exception, in units of half the sized width for its common centroid.
 
 * BIAS MIRROR
 xm8a ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ diode, two units take the 1 uA sink so the mirrors step in 0.5 uA
@@ -22,10 +23,14 @@ xm7h out ibias vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58
 * Body on the tail (own n-well), so |VGS| has no body effect at the top of the input range. The
 * length is held down by the pair's drain-gate transcapacitance, whose right-half-plane zero at
 * gm/Cdg must stay eight times above the unity-gain frequency.
-xm1a d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=4.95 l=3 ad=1.4355 as=1.4355 pd=10.48 ps=10.48 nf=1 $ weak inversion at 0.5 uA a unit, lvt for common-mode room at ss_cold
-xm1b d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=4.95 l=3 ad=1.4355 as=1.4355 pd=10.48 ps=10.48 nf=1
-xm2a o1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=4.95 l=3 ad=1.4355 as=1.4355 pd=10.48 ps=10.48 nf=1 $ matched to xm1, common centroid with it
-xm2b o1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=4.95 l=3 ad=1.4355 as=1.4355 pd=10.48 ps=10.48 nf=1
+xm1a d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1 $ weak inversion at 0.25 uA a unit, lvt for common-mode room at ss_cold
+xm1b d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1 $ four units of half the sized width a side, ABBA over BAAB in the layout
+xm1c d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
+xm1d d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
+xm2a o1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1 $ matched to xm1, common centroid with it
+xm2b o1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
+xm2c o1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
+xm2d o1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
 
 * MIRROR LOAD
 xm3 d1 d1 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ one unit at 1 uA, L=1.5 trades gds against the mirror pole
@@ -49,9 +54,4 @@ xmninv enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmoffb ibias en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, no current to switch
 xmoffo o1 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small load on o1
 xmoffq out enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small junction on out
-
-* WIRE LOADS
-cibias ibias vssa 3f
-co1 o1 vssa 2f
-cout out vssa 5f
 .ends opamp
