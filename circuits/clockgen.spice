@@ -45,15 +45,20 @@ xr a y vss sky130_fd_pr__res_high_po w=0.35 l={length}
 xc y vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}
 .ends clockgen_rc
 
-* Edge-triggered D flip-flop with asynchronous clear, six NAND gates.
-.subckt clockgen_flop d clock clear_n q qn vdd vss
-x1 hold_d set_n node1 vdd vss clockgen_nand2
-x2 node1 clock clear_n set_n vdd vss clockgen_nand3
-x3 set_n clock hold_d reset_n vdd vss clockgen_nand3
-x4 reset_n d clear_n hold_d vdd vss clockgen_nand3
-x5 set_n qn q vdd vss clockgen_nand2
-x6 q reset_n clear_n qn vdd vss clockgen_nand3
-.ends clockgen_flop
+* Dynamic latch, transparent while enable is high. The level is held as charge on a MIM capacitor
+* with no regenerative loop, because a cross-coupled latch here was tipped into its other state by a
+* solver step that spanned a clock edge. Every latch closes hundreds of ns after its data last changed
+* and is refreshed or cleared every cycle. 100 fF takes a few mV from the switch charge and from
+* leakage within a cycle.
+.subckt clockgen_latch d enable clear q q_n vdd vss
+x1 enable enable_n vdd vss clockgen_inv
+xn d enable store vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ L=0.25 for low leakage at ff_hot
+xp d enable_n store vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xc store vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xclear store clear vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+x2 store q_n vdd vss clockgen_inv
+x3 q_n q vdd vss clockgen_inv
+.ends clockgen_latch
 
 .subckt clockgen vddd vssd clk en run chop q int_rst d1 d1b d8 d8b v1 v1b v0 v0b p1e p1eb p2e p2eb rst sw swb cclk bs
 
@@ -62,19 +67,22 @@ xgate clk en clock_n vddd vssd clockgen_nand2
 xgated clock_n clock_gated vddd vssd clockgen_inv
 
 * DELAYED CLOCK
-* Delayed so that run, which follows the clock edge by a few ns, is settled when it is sampled.
+* run and chop change within a few ns of the clock's rising edge. Everything that gates or samples
+* them waits for this delayed clock, about 10 ns later.
 xdelay clock_gated clock_ramp vssd clockgen_rc length=60 side=12
 xlate_n clock_ramp clock_late_n vddd vssd clockgen_slow
 xlate clock_late_n clock_late vddd vssd clockgen_inv
+xopen_n clock_late open_n vddd vssd clockgen_inv
+xopen open_n open vddd vssd clockgen_inv
 
-* RUN SYNCHRONIZER
-xrunsync run clock_late en run_sync run_sync_n vddd vssd clockgen_flop
+* RUN HOLD
+* Transparent while the clock is high, so run_hold changes only while clock_late blocks phase 2, and
+* opens two gates after clock_late so that the block is in place first.
+xrunhold run open en_n run_hold run_hold_n vddd vssd clockgen_latch
 
 * PHASE SOURCES
-* Phase 2 is gated by the fast clock_late and by run_sync_n, which both block it at the edge where
-* run_sync changes. The slow clock_late_n would let it glitch there.
-xsource1 clock_late run run_sync source1_n vddd vssd clockgen_nand3
-xsource2 clock_late run_sync_n source2 vddd vssd clockgen_nor2
+xsource1 clock_late run source1_n vddd vssd clockgen_nand2
+xsource2 clock_late run_hold_n source2 vddd vssd clockgen_nor2
 xsource2_n source2 source2_n vddd vssd clockgen_inv
 
 * PHASE 1
@@ -102,22 +110,30 @@ xgap2 phase2 hold2_ramp vssd clockgen_rc length=34 side=14
 xhold2_n hold2_ramp hold2_n vddd vssd clockgen_slow
 xhold2 hold2_n hold2 vddd vssd clockgen_inv
 
-* COMPARATOR CLOCK
-* Evaluation starts as soon as p2e has opened, so the integrator is frozen and bs is early.
-xcclk_raw source1_n p2e cclk_raw vddd vssd clockgen_nor2
-xcclk_n cclk_raw cclk_n vddd vssd clockgen_inv
+* COMPARATOR WINDOW
+* armed rises once p2e has opened, so the integrator is frozen, and falls with phase 1. cclk is its
+* first 25 ns or so, and swap is the rest of it.
+xarmed source1_n p2e armed vddd vssd clockgen_nor2
+xarmed_delay armed armed_ramp vssd clockgen_rc length=200 side=10
+xarmed_late_n armed_ramp armed_late_n vddd vssd clockgen_slow
+xarmed_late armed_late_n armed_late vddd vssd clockgen_inv
+xcclk_n armed armed_late_n cclk_n vddd vssd clockgen_nand2
 xcclk cclk_n cclk vddd vssd clockgen_drive
+xswap_n armed armed_late swap_n vddd vssd clockgen_nand2
+xswap swap_n swap vddd vssd clockgen_inv
 
 * CLEARS
 xen_n en en_n vddd vssd clockgen_inv
-xclear int_rst en_n clear_n vddd vssd clockgen_nor2
 xrst_n int_rst en rst_n vddd vssd clockgen_nand2
 xrst rst_n rst vddd vssd clockgen_drive
 
 * CHOP RETIMING
-* chop changes just after the clock edge while the previous p2e is still closed, so the steering
-* takes it only when p2e opens. Taking it at p1e would glitch d1 at the start of phase 1.
-xchopsync chop p2eb clear_n chop_sync chop_sync_n vddd vssd clockgen_flop
+* The steering takes chop only in the gap after phase 2 at the clock's rising edge, so no phase sees
+* its plates change order.
+xgap phase1 phase2 gap vddd vssd clockgen_nor2
+xgap_rise_n gap clock_late gap_rise_n vddd vssd clockgen_nand2
+xgap_rise gap_rise_n gap_rise vddd vssd clockgen_inv
+xchopsync chop gap_rise run_hold_n chop_sync chop_sync_n vddd vssd clockgen_latch
 
 * STEERING PHASES
 * phase_a = p1 chop + p2 ~chop carries the decision, phase_b is the other phase.
@@ -167,7 +183,9 @@ xv0_off_n v0b v0_off_n vddd vssd clockgen_inv
 xv0_off v0_off_n v0_off vddd vssd clockgen_inv
 
 * PLATE SWAP
-xswsync chop p1eb clear_n sw_state sw_state_n vddd vssd clockgen_flop
+* Cint and the comparator inputs swap in phase 1 after the window, so the decision of the first
+* chopped cycle still sees the old orientation and the integrator has settled by phase 2.
+xswsync chop swap run_hold_n sw_state sw_state_n vddd vssd clockgen_latch
 xsw_n sw_state swb_off sw_n vddd vssd clockgen_nand2
 xsw sw_n sw vddd vssd clockgen_drive
 xswb_n sw_state_n sw_off swb_n vddd vssd clockgen_nand2

@@ -1,66 +1,71 @@
-.subckt comparator vdda vssa en cclk inp inn sw swb q
-
-* INPUT FILTER
-* Equal poly resistors and MIM capacitors in front of the pair hold the kickback on equal local
-* capacitance during the decision, so it stays common mode whatever impedances drive inp and inn.
-xrfa inp inp_local vssa sky130_fd_pr__res_high_po w=0.35 l=40 $ about 40 kohm, 4 ns with xcfa
-xrfb inn inn_local vssa sky130_fd_pr__res_high_po w=0.35 l=40 $ matches xrfa
-xcfa inp_local vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, twenty times the pair's gate
-xcfb inn_local vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ matches xcfa
+.subckt comparator vdda vssa en vbp cclk inp inn sw swb q
 
 * INPUT SWAP
-xswp0 inp_local swb gate_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ inputs near 0.45 V, minimum
-xswn0 inn_local swb gate_b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xswp1 inp_local sw gate_b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xswn1 inn_local sw gate_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xswp0 inp swb gate_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ inputs near 0.45 V, minimum
+xswn0 inn swb gate_b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xswp1 inp sw gate_b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xswn1 inn sw gate_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
-* CLOCK AND ENABLE
-* reset is high while the clock is low or en is low.
-xckp1 reset cclk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ drives six small gates
-xckp2 reset en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
-xckn1 reset cclk stack vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ two in series
-xckn2 stack en vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+* PREAMPLIFIER
+* The whole chain is continuous, so it tracks the integrator through phase 2 and has settled when
+* the window opens. The tail copies the bias current and the loads are the same poly as the bias
+* resistor, so the load drop and a gain of about 5 hold over the corners.
+xpta pre_tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ two bias units, 1 uA at tt, off with vbp at vdda in power-down
+xptb pre_tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xpra pre_a gate_a pre_tail pre_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ lvt for a 0.45 V input at ss_cold, own well
+xprb pre_b gate_b pre_tail pre_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ matches xpra
+xrla1 pre_a load_a1 vssa sky130_fd_pr__res_high_po w=0.35 l=160 $ five segments, about 800 kOhm, 0.4 V at 0.5 uA
+xrla2 load_a1 load_a2 vssa sky130_fd_pr__res_high_po w=0.35 l=160
+xrla3 load_a2 load_a3 vssa sky130_fd_pr__res_high_po w=0.35 l=160
+xrla4 load_a3 load_a4 vssa sky130_fd_pr__res_high_po w=0.35 l=160
+xrla5 load_a4 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=160
+xrlb1 pre_b load_b1 vssa sky130_fd_pr__res_high_po w=0.35 l=160 $ matches the a side
+xrlb2 load_b1 load_b2 vssa sky130_fd_pr__res_high_po w=0.35 l=160
+xrlb3 load_b2 load_b3 vssa sky130_fd_pr__res_high_po w=0.35 l=160
+xrlb4 load_b3 load_b4 vssa sky130_fd_pr__res_high_po w=0.35 l=160
+xrlb5 load_b4 vssa vssa sky130_fd_pr__res_high_po w=0.35 l=160
 
-* TAIL AND INPUT PAIR
-xtail tail reset vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ short decision at ss_cold
-xina drain_a gate_a tail vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ lvt for a 0.45 V input at ss_cold, small for low kickback
-xinb drain_b gate_b tail vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matches xina
+* SECOND STAGE
+* A mirror-loaded pair takes the preamplifier's output to a level that swings from vssa to about 0.9 V.
+xsta stage_tail vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ one bias unit, 0.5 uA at tt
+xsa amp pre_a stage_tail stage_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ rises when inp is above inn
+xsb mirror pre_b stage_tail stage_tail sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ matches xsa
+xma mirror mirror vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ long for output resistance
+xmb amp mirror vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
-* REGENERATION
-xlpa out_a out_b drain_a vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ not lvt, which leaks 0.6 uA at ff_hot while the other side is high
-xlpb out_b out_a drain_b vdda sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xlna out_a out_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ fast pull-down of the losing side
-xlnb out_b out_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+* LEVEL SHIFT
+* A common-source NMOS against a bias unit gives full logic levels on below. en low opens the
+* branch and lifts below, so nothing is left at mid-supply in power-down.
+xlsl below vbp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ one bias unit
+xlsn below amp shift vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ threshold near 0.5 V, inside the swing of amp
+xlse shift en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ series switch
+xlsu below en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ power-down pull-up
+xdcp above below vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+xdcn above below vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
-* RESET SWITCHES
-xrsa out_a reset vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, reset has 500 ns
-xrsb out_b reset vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xrda drain_a reset vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xrdb drain_b reset vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+* WINDOW SAMPLE
+* While cclk is high a transmission gate copies above onto a MIM capacitor, which holds it for the
+* rest of the cycle. The memory is that charge alone, with no regenerative loop, so no step of the
+* solver can tip it into another state. 100 fF takes a few mV from the gate's charge and from leakage
+* within a cycle.
+xwinp cclk_n cclk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xwinn cclk_n cclk vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xtgn above cclk held vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ L=0.25 for low leakage at ff_hot
+xtgp above cclk_n held vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xhold held vssa sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* OUTPUT INVERTERS
-* Equal loads on both outputs to keep the regeneration balanced.
-xiap set_n out_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum load on the latch
-xian set_n out_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xibp clear_n out_a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xibn clear_n out_a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-
-* SR LATCH
-* q = nand(set_n, qn)
-xqp1 q set_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ drives the clockgen input
-xqp2 q qn vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
-xqn1 q set_n qstack vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
-xqn2 qstack qn vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
-* qn = nand(clear_n, q, en), so en low forces q low
-xqbp1 qn clear_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ internal node
-xqbp2 qn q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xqbp3 qn en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xqbn1 qn clear_n qnstack1 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ three in series
-xqbn2 qnstack1 q qnstack2 vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
-xqbn3 qnstack2 en vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+* OUTPUT
+* q = held and en
+xqnp q_n held vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xqnp2 q_n en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xqnn q_n held q_stack vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ two in series
+xqnn2 q_stack en vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+xqp q q_n vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ drives the clockgen input
+xqn q q_n vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * WIRE LOADS
-cwa out_a vssa 1f
-cwb out_b vssa 1f
+cwamp amp vssa 1f
+cwpa pre_a vssa 2f
+cwpb pre_b vssa 2f
 cwq q vssa 3f
 .ends comparator

@@ -11,7 +11,7 @@ xopamp vdda vssa en vcm sum out ibias opamp
 xsampler vssa ve1 ve8 vcm sum out d1 d1b d8 d8b v1 v1b v0 v0b p1e p1eb p2e p2eb rst sw swb sampler
 
 * QUANTIZER
-xcomparator vdda vssa en cclk out vcmc sw swb q comparator
+xcomparator vdda vssa en vbp cclk out vcmc sw swb q comparator
 
 * PHASES AND STEERING
 xclockgen vddd vssd clk en run chop q int_rst d1 d1b d8 d8b v1 v1b v0 v0b p1e p1eb p2e p2eb rst sw swb cclk bs clockgen
