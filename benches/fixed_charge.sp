@@ -45,9 +45,10 @@ xunit unitsrc 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .control
 set num_threads=1
 save v(xsampler.plate_a) v(xsampler.plate_b) i(vunit)
-* Trapezoidal integration at the default step control. The comparator and clock generator hold their
-* states as charge rather than in regenerative loops, so a long step cannot tip them and the result
-* does not follow the step. Trapezoidal then runs about twice as fast as Gear.
+* Trapezoidal integration at the default step control. The comparator's StrongARM samples levels
+* that its preamplifier chain has already taken to the rails, and the clock generator keeps its
+* states as charge, so no decision rests on a balance that a long step could tip. Trapezoidal runs
+* about twice as fast as Gear.
 option method=trap
 tran 20n 148u
 

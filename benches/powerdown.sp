@@ -11,9 +11,10 @@ set num_threads=1
 * so the analog default is restored.
 set xtrtol=7
 save v(done) v(en) i(vdda) i(vddd)
-* Trapezoidal integration at the default step control. The comparator and clock generator hold their
-* states as charge rather than in regenerative loops, so a long step cannot tip them and the result
-* does not follow the step. Trapezoidal then runs about twice as fast as Gear.
+* Trapezoidal integration at the default step control. The comparator's StrongARM samples levels
+* that its preamplifier chain has already taken to the rails, and the clock generator keeps its
+* states as charge, so no decision rests on a balance that a long step could tip. Trapezoidal runs
+* about twice as fast as Gear.
 option method=trap
 tran 20n 200u
 

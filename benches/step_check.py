@@ -20,7 +20,7 @@ def run_in_parallel(folder):
     running = {}
     for _, bench in RUNS:
         log = open(os.path.join(folder, f"{bench}.log"), "w")
-        command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER,
+        command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", "0",
                    "--out", os.path.join(folder, bench)]
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
         running[process.pid] = (bench, log)

@@ -99,46 +99,69 @@ Sampler, comparator and clock generator
   50 ns after the clock edge. cclk now rises when p2e has opened and falls
   at the end of phase 1.
 
-Open: step sensitivity of the comparator
-----------------------------------------
-
-- The StrongARM regenerates in well under 1 ns. With steps of 2 ns or more
-  the implicit integration damps that regeneration, so the latch rests near
-  balance (out_a and out_b near 0.74 V) for 30 to 60 ns and tips either way.
-  In a 128-cycle run at tt with the benches' 2 ns step one decision came out
-  q = 1 with the integrator 180 mV below vcmc, and bs settled as late as
-  116 ns after the clock edge. The codes still land within a count of the
-  ideal (62 against 61 at 128 cycles, 491 against 490 at 1024), but the code
-  moves by a count or two with numerical detail (``.option bypass=1`` gave
-  64). Not fixed. The next comparator should make its decision a unique DC
-  solution, for example a continuously biased preamplifier that tracks the
-  integrator through phase 2 and feeds a latch gated by cclk.
-- Transmission-gate latches in place of the six-NAND flip-flops cut the
-  clock generator from 290 to 198 devices, but their small storage node
-  flipped when the latch closed at 2 ns steps, giving 11 spurious p2e
-  pulses during wake. The six-NAND flip-flops stay. A 254-device version
-  that kept them, with AOI22 steering and a shared hold chain, gave code 55
-  against an ideal 61 at tt, so it was not kept either.
-- Phase 2 is blocked by the same delayed clock that clocks the run
-  flip-flop, and stays clean only because the flip-flop is slower than the
-  NOR gate. Blocking it with the inverted delayed clock, which falls first,
-  makes the order causal. This change is not in the design yet.
-
-Open: comparator at ss_cold
+Comparator and step control
 ---------------------------
 
-- At ss_cold (1.62 V, -20 C) the 128-cycle code is 86 against an ideal 53.
-  A 60 µs run that saved the integrator and the decisions shows the
-  comparator holding q = 0 while the integrator output is 85 to 285 mV above
-  vcmc, and deciding q = 1 only from about 250 mV. The StrongARM's
-  cross-coupled PMOS are pfet_01v8, whose threshold is near 1.1 V there,
-  stacked under the tail and the input pair on a 1.62 V supply.
-- With the cross-coupled PMOS changed to pfet_01v8_lvt at L = 0.5 µm (a
-  scratch run only, not in the design) the comparator errs the other way,
-  deciding q = 1 with the output 100 to 260 mV below vcmc, so the stack's
-  headroom alone does not explain it. Not fixed. The comparator needs a
-  redesign for the slow-cold corner, together with the step sensitivity
-  above.
+The first cut let the StrongARM evaluate for about 500 ns, from p2e opening
+to the end of phase 1, and every sensor bench held the step to 2 ns. Its
+code at ss_cold then followed the solver: 86 against an ideal 53 with
+trapezoidal steps of 2 ns, 94 with Gear, 46 and 34 at the default step
+control. The failures below were met while mending it.
+
+- The StrongARM regenerates with a time constant of about 0.2 ns. An
+  implicit step of a few ns converges to the latch's balanced equilibrium
+  and stays there, because nothing changes that the truncation-error
+  control could see. At ss_cold the first cut rested with out_a and out_b
+  near 0.74 V for 30 to 60 ns and tipped either way. It also held q = 0
+  until the integrator was about 250 mV above vcmc, and with lvt
+  cross-coupled PMOS (a scratch run) it erred the other way by 100 to
+  260 mV.
+- A StrongARM behind one resistor-loaded preamplifier stage (gain about 5)
+  and a 50 ns window decided a +200 mV input wrong in one long run at
+  ff_hot, with about 600 mV across its pair. The evaluation fell into one
+  or two steps of about 0.4 ns, so the solver picked the state.
+- With a second resistor-loaded stage (gain about 27 at ss_cold) and a
+  current-limited tail, a -4.6 mV input put 128 mV across the StrongARM's
+  pair. At ss_cold its outputs sat at 0.8 V for the whole 35 ns window and
+  q ended at 0.75 V. The pair was not steered hard enough to leave the
+  latch a single DC solution.
+- The fix is a continuous chain that takes the input to full logic levels
+  before the window opens: the resistor-loaded stage, a mirror-loaded
+  stage and a common-source level shift give above and below, which
+  resolve 1 mV at tt and ss_cold alone. The StrongARM's pair is driven by
+  above and below, so one side is off in every decision and its state has
+  a single DC solution. Its tail is four bias units behind the clock
+  switch, so the outputs ramp over a few ns that the solver follows.
+- The window is now a one-shot of 20 to 36 ns after p2e opens (cclk =
+  armed and not armed delayed through poly and MIM), so nothing after it
+  can change q.
+- An SR latch set through NAND gates on cclk directly from above and below
+  flipped q from 1 to 0 in the single 2.3 ns trapezoidal step in which
+  cclk fell, with the input at +55 mV. With Gear the same latch flipped
+  while holding. Codes came out 1 to 2 counts off, with one or two
+  decisions per corner wrong by 40 to 98 mV. A decision held as charge on
+  a 100 fF MIM behind a transmission gate did not flip, and gave codes
+  within a count at every corner. With the StrongARM back in front of the
+  SR latch, the latch's set and clear come from the StrongARM's outputs,
+  and the conversions and the comparator bench decide right at every
+  corner.
+- The first replacements for the clock generator's six-NAND flip-flops
+  were NAND latches. run_hold lost its state in the clock-low half, and 2
+  of the first 14 phase-2 pulses were missing. A 128-cycle conversion took
+  about 310 s of CPU with trapezoidal ringing on the latch nodes, and gave
+  72 against 76 at ff_hot. Each latch now stores its state as charge on a
+  100 fF MIM behind a transmission gate, with no cross-coupled loop, and
+  closes hundreds of ns after its data last changed. A conversion then
+  takes 85 to 90 s of CPU.
+- run is held while the delayed clock is high, so phase 2 is blocked by
+  the delayed clock itself before the latch opens. chop is taken in the
+  gap after phase 2 and the plate swap in phase 1 after the window.
+- The comparator bench first referenced its stimulus to an unbuffered
+  second vcm divider. Each step pulled the divider by about 40 fC, so the
+  "200 mV" input was 191 mV. The divider is buffered in the bench.
+- ``compose levels values`` with 14 values gave only 7 elements when the
+  deck ran under signoff, and the index warnings voided the run. The
+  levels are set one element at a time in a ``vector(14)``.
 
 Conversion benches
 ------------------
@@ -158,10 +181,51 @@ Conversion benches
   comparator's latch settled in the wrong state when a step of 3 to 15 ns
   spanned their trigger edge: p2e went missing in 4 of 128 cycles and sw
   flipped in the middle of a conversion. A 5 ns cap was not enough. The
-  sensor benches hold the step to 2 ns, which makes a 1024-cycle conversion
-  take about 28 minutes on one thread.
+  sensor benches then held the step to 2 ns, which made a 1024-cycle
+  conversion take about 28 minutes on one thread. The cap was dropped once
+  the comparator and clock generator were mended (see above).
 - Breakpoints every 5 ns in a window after each clock edge, with 20 ns steps
   elsewhere, ran a 128-cycle conversion 1.5 times faster but gave code 117
   against 76 at ff_hot, so we did not keep them. ``.option bypass=1`` ran
   15 % faster but moved the tt code from 62 to 64, so we did not keep it
   either.
+
+Op-amp layout
+-------------
+
+- Tcl's integer division placed the drain and source straps of the l = 3
+  input devices 0.5 µm inside the gate (``$l / 2``), and LVS found 55 nets
+  against 12. The script divides by 2.0.
+- With one poly contact the device generator centres the device's bounding
+  box rather than its gate, so the gate straps missed the contact by about
+  0.18 µm and every gate floated in LVS. Both poly contacts are drawn
+  without their metal1, and the gate strap lands through its own contact.
+- The input pair's w = 2.475 µm puts half the width off the 5 nm grid, and
+  the contact missed the local interconnect by 2.5 nm (8 KLayout and 24
+  Magic enclosure errors). The contact is placed from the width rounded up
+  to 0.01 µm.
+- Guard rings with metal1 on all four sides gave contact-spacing and
+  metal1-width errors at their corners. Metal1 now runs on the left and
+  right sides only, and the local-interconnect ring stays closed.
+- The gate strap of the minimum NMOS switches came 0.13 µm from their
+  source and drain metal. It is widened to 0.29 µm and starts 0.03 µm below
+  the contact.
+- The metal3 pad of the cz via stack was 0.16 µm², under the 0.24 µm²
+  minimum, and is now 0.5 by 0.5 µm.
+- The first floorplan, with the metal3 trunks at the sides of the cell and
+  Rz upright at its right edge, gave 57.8 degrees of phase margin extracted
+  at ff_hot against 62.1 on the schematic. Deleting groups of extracted
+  capacitance showed d1, o1, tail and out each costing 1.5 to 3.6 degrees.
+  The d1, o1 and tail trunks now run down the middle of the cell 3 µm
+  apart, with tail between d1 and o1 and Rz under the second stage, which
+  cut d1 from 19.4 to 11.2 fF and o1 from 26.8 to 19.6 fF. The margin is
+  58.9 degrees at ff_hot, which meets the 55 degree limit but not the 60
+  degrees of the plan's budget. Most of what remains is the lvt pair's
+  n-well on tail (about 48 fF to the substrate). A change of Rz or Cc would
+  recover it and was not made.
+- The input pair is split into four units of half the sized width a side
+  (w = 2.475 µm) for the ABBA over BAAB centroid. The units lie outside the
+  3 to 5 µm range of the sizing fits, and the schematic's gain at ff_hot
+  fell from 73.2 to 70.6 dB, with the sizing check still at 0.61 dB and
+  0.53 % at tt. circuits/opamp.sizing.toml still gives the tool's two units
+  of 4.95 µm a side.

@@ -10,6 +10,11 @@ A second reading of the plan, with no simulation, raised three further cases.
 Each held for the plan. They are listed after the first round with what the
 runs of the built design showed.
 
+The first cut was then read as netlists and waveforms, and its conversion
+rerun at ss_cold with the comparator's nodes saved. Two faults came from
+those runs, and a reviewer with no part in the revised plan showed three
+more. They are the last table.
+
 First round
 -----------
 
@@ -120,3 +125,58 @@ Second reading
      - powerdown_current row at ff_hot (benches/powerdown.sp). With clk
        running after a conversion, VDDA draws 0.63 nA and VDDD 3.26 nA
        (CI run of 2026-12-25, schematic)
+
+The first cut read and run
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ss_cold, 128 cycles: code 86 against 53 with trapezoidal 2 ns steps,
+       86 of 128 decisions wrong by more than 5 mV and q stuck at 1 with the
+       integrator at vssa. With Gear the latch flipped 500 ns after a right
+       decision. At the default step control the codes were 46 and 34
+     - high
+     - The StrongARM evaluates only in a 20 to 36 ns window after p2e
+       opens and an SR latch holds q. A continuous preamplifier chain takes
+       the input to full logic levels first, so the StrongARM's pair is
+       steered all one way. The clock generator's flip-flops became
+       charge-storage latches that close hundreds of ns after their data
+       last changed
+     - conversion_corners at every corner, and the comparator deck's rows
+       of zero wrong decisions at +-5, +-20 and +-200 mV at every corner,
+       clocked by the clock generator
+   * - The 2 ns step cap makes CI slow and hides races: convert_128 took
+       312 s at ss_cold, convert_1024 28.5 minutes on one thread
+     - high
+     - Every sensor bench runs at the default step control with
+       trapezoidal integration, which each deck names
+     - The convert_1024 run time, recorded in doc/design_notes.rst, and
+       ``make step-check``
+   * - A +-5 mV comparator row under mismatch cannot pass: the lvt pair's
+       sigma is about 14 mV at W = 4, L = 0.5 µm
+     - high
+     - +-5 mV is judged at the nominal corners only. Under mismatch the
+       offset is held to 50 mV (a quarter of a count) and the +-200 mV
+       decisions must be right
+     - comparator_offset_mismatch and comparator_200mv_mismatch, five
+       fixed-seed samples at tt
+   * - The step comparison does not fit in CI: a 0.5 ns cap needs about 20
+       minutes for 128 cycles
+     - medium
+     - A make target at 128 cycles whose results are recorded, failures
+       too
+     - ``make step-check``, recorded in doc/design_notes.rst
+   * - Half a count added to readings biases every trimmed reading by 0.28
+       to 0.40 C, because a code lies within half a count of
+       N mu + 0.5 - mu
+     - medium
+     - Trim codes and readings are converted by the same rule with no half
+       count added
+     - Not built yet: the model is on the pending list with this rule
+
