@@ -7,9 +7,10 @@ clock cycles, and converts in 128, 256, 1024 or 4096 cycles of a 1 MHz clock.
 The 1024-cycle count is the 10-bit reading. Two-point trim at 0 and 85 C maps
 the count to temperature.
 
-Every figure below comes from a schematic simulation with estimated wire
-loads and junction areas. Nothing is drawn yet, so there is no extracted
-figure. The run behind each figure is named in its row.
+The op-amp is drawn, and every figure of the op-amp, and every simulation
+that contains it, uses its extracted netlist. The other blocks are
+schematics with estimated wire loads and junction areas. The run behind
+each figure is named with it.
 
 Operation
 ---------
@@ -28,6 +29,14 @@ count of ones over N cycles is the result. The loop balances at
 
 which runs from 0.41 at -20 C to 0.60 at 105 C (tt, 1.8 V), about
 0.67 C per count at 1024 cycles.
+
+The comparator decides in a window of 20 to 36 ns that opens when the
+right plates of the transfer phase have let go, so the integrator is
+frozen while it decides. A continuous preamplifier chain (a
+resistor-loaded pair, a mirror-loaded pair and a level shift, biased from
+the reference) takes the integrator output against vcmc to full logic
+levels before the window opens. A StrongARM clocked by the window samples
+those levels and sets an SR latch, which holds bs until the next window.
 
 The loop is chopped. For the second half of each conversion the sequencer
 asserts chop. The clock generator then swaps the two phases of every left
@@ -147,9 +156,11 @@ Sequence
 Characteristics
 ---------------
 
-Figures are from the schematic, run by ``signoff run signoff/costherm.toml``
-in the CI run of 2026-12-25 on commit bff9b43, at tt (1.8 V, 25 C), ss_cold
-(1.62 V, -20 C, passives high) and ff_hot (1.98 V, 105 C, passives low).
+Figures are from ``signoff run signoff/costherm.toml`` and
+``signoff run signoff/opamp.toml`` on commit 23854ac (2026-12-25, outside
+CI), at tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C, passives high) and
+ff_hot (1.98 V, 105 C, passives low). Op-amp figures are extracted, the
+rest are schematic with the extracted op-amp.
 
 .. list-table::
    :header-rows: 1
@@ -171,19 +182,19 @@ in the CI run of 2026-12-25 on commit bff9b43, at tt (1.8 V, 25 C), ss_cold
      - 
    * - Op-amp DC gain, integrator load
      - at least 60 dB
-     - 78.6
-     - 79.8
-     - 73.2 dB
+     - 77.5
+     - 79.2
+     - 70.6 dB
    * - Op-amp phase margin, unity feedback
      - at least 55 deg
-     - 69.0
-     - 74.8
-     - 61.7 deg
+     - 65.8
+     - 71.5
+     - 58.9 deg
    * - Op-amp gain-bandwidth (A0 f-3dB)
      - 
-     - 9.65
-     - 9.83
-     - 9.20 MHz
+     - 9.06
+     - 9.24
+     - 8.54 MHz
    * - Op-amp supply current
      - 
      - 7.0
@@ -191,9 +202,9 @@ in the CI run of 2026-12-25 on commit bff9b43, at tt (1.8 V, 25 C), ss_cold
      - 7.0 µA
    * - Virtual-ground margin
      - at least 50 mV
-     - 515
-     - 272
-     - 792 mV
+     - 527
+     - 281
+     - 807 mV
    * - Reference settling after enable
      - at most 20 µs
      - 0.71
@@ -204,43 +215,47 @@ in the CI run of 2026-12-25 on commit bff9b43, at tt (1.8 V, 25 C), ss_cold
      - 3.54
      - 4.23
      - 2.93 µs
+   * - Comparator wrong decisions at +-5, +-20, +-200 mV
+     - none
+     - 0
+     - 0
+     - 0
+   * - Comparator offset
+     - 
+     - 0.63
+     - 0.53
+     - 1.44 mV
    * - 128-cycle code against ideal
      - at most 2 counts
+     - 0
      - 1
-     - 33
      - 1 count
    * - 128-cycle code / ideal code
      - 
-     - 62 / 61
-     - 86 / 53
-     - 75 / 76
+     - 61 / 61
+     - 54 / 53
+     - 77 / 76
    * - Active power while converting
      - at most 130 µW at tt
-     - 36.7
-     - 25.4
-     - 59.6 µW
+     - 39.4
+     - 28.4
+     - 59.8 µW
    * - Power-down current, VDDA + VDDD
      - at most 300 nA at ff_hot
      - 
      - 
-     - 3.9 nA
+     - 4.0 nA
 
-The 1024-cycle conversion runs at tt only. Its code is 490 against an ideal
-490, at 36.7 µW. A run of the same deck outside CI gave 491, a count apart,
-which is the step sensitivity recorded in doc/design_notes.rst. The run takes
-about 28 minutes on one thread, above the 20 minutes aimed at.
+The 1024-cycle conversion runs at tt only. Its code is 491 against an
+ideal 492, at 39.3 µW. It took 12.2 minutes in that run, on a machine
+running about twelve simulations at once.
 
-The 128-cycle conversion misses its limit at ss_cold. There the comparator
-holds q = 0 until the integrator output is about 250 mV above vcmc, so the
-loop settles around a large offset (doc/design_notes.rst). This row stands
-in signoff/pending.
-
-With equal front-end inputs the fixed charge per cycle at tt is -1.14 fC
-with chop held off and -0.006 fC chopped (``make fixed-charge``, 64 cycles
-each), against 0.066 fC for one count at 1024 cycles.
-
-The op-amp's gain in 10 mismatch samples at tt ranges from 78.46 to
-78.72 dB, and the reference settles within 0.68 to 0.79 µs in 10 samples.
+With device mismatch at tt, the op-amp's gain in 10 samples is 77.46 to
+77.61 dB, the reference settles within 0.68 to 0.79 µs in 10 samples, and
+the comparator's offset in 5 samples is 0.04 to 11.1 mV with no wrong
+decision at +-200 mV. In 5 samples of the 128-cycle conversion the codes
+lie 0, 2, 1, 1 and 3 counts from their own ideal codes. The last misses
+the project's limit of 2 counts and stands in signoff/pending.
 
 Curves
 ------
@@ -253,7 +268,15 @@ and front-end schematics (``make plots``).
 .. image:: opamp_open_loop.png
 
 Open-loop response of the integrator's op-amp at tt, 1.8 V, 25 C, into the
-integrator load (``make plots``).
+integrator load, from the schematic (``make plots``).
+
+.. image:: opamp_layout.png
+
+The op-amp as drawn by layout/opamp.tcl (``make layout-plot``), 68.4 by
+48.4 µm. The input pair is a common centroid of four units a side, ABBA
+over BAAB with a dummy at each row end, between the PMOS mirrors above
+and the NMOS mirror and second stage below. Cc and Rz sit beside the
+second stage.
 
 Op-amp sizing
 -------------
@@ -304,6 +327,11 @@ Both formulations were run on the same sweeps (``make sizing`` and
      - 9.59 MHz
      - 9.65 MHz
 
+Both op-amps were simulated as the tools sized them, with two input units
+a side. The drawn op-amp splits each side into four units of half the
+width for its common centroid, which gives 77.5 dB at tt extracted and
+keeps the sizing check within 0.61 dB and 0.53 % on the schematic.
+
 The sizing tool predicts the typical corner only. At ff, 105 C and 1.62 V,
 a crossing that no sign-off corner holds, the gain falls to 63.4 dB because
 the pair's VSD drops to 0.20 V. The tool checks pair headroom at tt values
@@ -323,11 +351,10 @@ signoff/pending, which every CI run prints:
   trim and use. The schematic reference moves by 4 to 6 % over the supply
   range, which shifts VBE by 0.78 mV and ΔVBE by under 10 µV from 1.62 to
   1.98 V (scratch runs of the bias and front end at every corner, outside
-  CI), about 0.3 count or
-  0.2 C over the whole range, which the model's budget must carry.
+  CI), about 0.3 count or 0.2 C over the whole range, which the model's
+  budget must carry.
 - The model's agreement with the 128-cycle transistor conversion
   (model_agreement).
 - The sequencer's self-checking bench, its reset test and its run through
   the stock OpenROAD flow.
-- The op-amp layout, and so every extracted figure.
-- The planted faults for swapped pnps, the layout and the logic.
+- The planted faults for swapped pnps and the logic.

@@ -41,46 +41,65 @@ with Icarus.
 Results
 -------
 
-All figures are from the schematic (estimated wire loads and junction
-areas), judged by `signoff run signoff/costherm.toml` in the CI run of
-2026-12-25 on commit bff9b43. "Worst" is the worst corner of tt (1.8 V,
-25 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot (1.98 V, 105 C,
-passives low), and of 10 mismatch samples where the row has them.
+The op-amp is drawn (layout/opamp.tcl), so its figures and every
+simulation that contains it use its extracted netlist. The other blocks
+are schematics with estimated wire loads and junction areas. The figures
+below come from `signoff run signoff/costherm.toml` and
+`signoff run signoff/opamp.toml` on commit 23854ac (2026-12-25, outside
+CI, 8 cores). "Worst" is the worst corner of tt (1.8 V, 25 C), ss_cold
+(1.62 V, -20 C, passives high) and ff_hot (1.98 V, 105 C, passives low),
+or of the mismatch samples where the row has them.
 
 | Figure | Limit | Value | Source | Status |
 |---|---|---|---|---|
-| Op-amp DC gain, integrator load | at least 60 dB | 73.2 dB (ff_hot), 78.6 dB tt | schematic | met |
-| Op-amp phase margin, unity feedback | at least 55 deg | 61.7 deg (ff_hot), 69.0 deg tt | schematic | met |
-| Op-amp DC gain, 10 mismatch samples | at least 60 dB | 78.5 dB | schematic | met |
-| Virtual-ground margin | at least 50 mV | 272 mV (ss_cold) | schematic | met |
-| Gain against the sizing tool, tt | at most 2 dB | 0.47 dB | schematic | met |
-| GBW against the sizing tool, tt | at most 15 % | 0.69 % | schematic | met |
+| Op-amp DC gain, integrator load | at least 60 dB | 70.6 dB (ff_hot), 77.5 dB tt | extracted | met |
+| Op-amp phase margin, unity feedback | at least 55 deg | 58.9 deg (ff_hot), 65.8 deg tt | extracted | met |
+| Op-amp DC gain, 10 mismatch samples | at least 60 dB | 77.5 dB | extracted | met |
+| Virtual-ground margin | at least 50 mV | 281 mV (ss_cold) | extracted | met |
+| Gain against the sizing tool, tt | at most 2 dB | 0.61 dB | schematic | met |
+| GBW against the sizing tool, tt | at most 15 % | 0.53 % | schematic | met |
 | Reference settling after enable | at most 20 us | 0.84 us (ss_cold) | schematic | met |
 | Front-end settling after enable | at most 20 us | 4.23 us (ss_cold) | schematic | met |
 | Reference settling, 10 mismatch samples | at most 20 us | 0.79 us | schematic | met |
-| 1024-cycle code against ideal, tt | at most 6 counts | 0 (490 against 490) | schematic | met |
-| 128-cycle code against ideal | at most 2 counts | 1 (tt), 33 (ss_cold), 1 (ff_hot) | schematic | unmet at ss_cold, pending |
-| Active power, tt | at most 130 uW | 36.7 uW | schematic | met |
-| Power-down current, VDDA + VDDD, ff_hot | at most 300 nA | 3.9 nA | schematic | met |
+| 1024-cycle code against ideal, tt | at most 6 counts | 1 (491 against 492) | schematic, extracted op-amp | met |
+| 128-cycle code against ideal | at most 2 counts | 0 (tt), 1 (ss_cold), 1 (ff_hot) | schematic, extracted op-amp | met |
+| 128-cycle code against ideal, 5 mismatch samples | at most 2 counts | 3 (sample 5; the others 0 to 2) | schematic, extracted op-amp | unmet, pending |
+| Wrong comparator decisions at +-5, +-20, +-200 mV | none | none at any corner | schematic | met |
+| Comparator offset, 5 mismatch samples | at most 50 mV | 11.1 mV | schematic | met |
+| Wrong decisions at +-200 mV, 5 mismatch samples | none | none | schematic | met |
+| Active power, tt | at most 130 uW | 39.4 uW | schematic, extracted op-amp | met |
+| Power-down current, VDDA + VDDD, ff_hot | at most 300 nA | 4.0 nA | schematic, extracted op-amp | met |
 | 128-cycle code against the model | at most 1 count | none | model not built | pending |
 | Error after two-point trim | at most 2.5 C | none | model not built | pending |
 
-The start-up fault planted by tests/faults/startup_never_fires.patch must
-fail the reference-settling row at every corner. The open items, each with
-its reason, are in signoff/pending, and CI prints them. The last line of
-that CI run is SIGNOFF OPEN, not SIGNOFF PASS: the sensor is not signed off.
+The drawn op-amp has no DRC error in KLayout's deck or Magic's, and
+matches its schematic in LVS. The comparator rows (no wrong decision at
++-5, +-20 and +-200 mV, and the two mismatch rows) and the 128-cycle
+mismatch row are the project's own, in signoff/costherm.toml.
 
-The fixed charge per cycle with equal front-end inputs, from
-`make fixed-charge` at tt, is -1.14 fC with chop held off and -0.006 fC
-chopped (one count at 1024 cycles is about 0.066 fC). The datasheet is
-doc/datasheet.rst, the design review doc/design_review.rst and the design
-failures met doc/design_notes.rst.
+The planted faults must be caught: tests/faults/startup_never_fires.patch
+must fail the reference-settling row at every corner, and
+tests/faults/opamp_centroid_swap.patch must fail the op-amp's LVS. The
+open items, each with its reason, are in signoff/pending, and CI prints
+them. The last line of the sensor's run is SIGNOFF OPEN, not SIGNOFF PASS:
+the sensor is not signed off. The op-amp's own run ends SIGNOFF PASS.
+
+The benches run at the default step control with trapezoidal integration.
+`make step-check` runs convert_128 at tt at the default control and with
+a 0.5 ns step cap; both gave code 61 (doc/design_notes.rst). The fixed
+charge per cycle with equal front-end inputs, from `make fixed-charge` at
+tt, is -0.67 fC with chop held off and +0.006 fC chopped (one count at
+1024 cycles is about 0.066 fC). `make crossings` runs each block's
+shortest bench at the corner crossings outside CI and writes
+doc/crossings.rst. The datasheet is doc/datasheet.rst, the design review
+doc/design_review.rst and the design failures met doc/design_notes.rst.
 
 Set-up and use
 --------------
 
 The project needs ngspice (45 or later, with XSPICE and d_cosim), Icarus
-Verilog, Python 3.11 with pip, GNU make, the SKY130 PDK under $PDK_ROOT, and
+Verilog, Magic, KLayout's Python module (for the layout plot), Python 3.11
+with pip, GNU make, the SKY130 PDK under $PDK_ROOT, and
 `signoff`, the sign-off command, which must be installed on the machine. Only
 a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on the pending list in signoff/pending.
@@ -98,5 +117,9 @@ from source first. `.ci/run` also installs the system packages and runs
 `make test` from a clean build.
 
 Other targets: `make sizing` reruns the op-amp sizing and rewrites
-circuits/opamp.sizing.toml, and `make fixed-charge` prints the fixed charge
-per cycle of the integrator with chop held off and chopped.
+circuits/opamp.sizing.toml, `make layout` draws the op-amp into
+build/layout/opamp.gds and `make layout-plot` redraws doc/opamp_layout.png
+from it, `make fixed-charge` prints the fixed charge per cycle of the
+integrator with chop held off and chopped, `make step-check` compares a
+128-cycle conversion at the default step control and with a 0.5 ns cap,
+and `make crossings` runs the corner crossings.
