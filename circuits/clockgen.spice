@@ -111,9 +111,11 @@ xhold2_n hold2_ramp hold2_n vddd vssd clockgen_slow
 xhold2 hold2_n hold2 vddd vssd clockgen_inv
 
 * COMPARATOR WINDOW
-* armed rises once p2e has opened, so the integrator is frozen, and falls with phase 1. cclk is its
-* first 25 ns or so, and swap is the rest of it.
-xarmed source1_n p2e armed vddd vssd clockgen_nor2
+* armed rises once phase 2 has let go of the left plates, and falls with phase 1. cclk is its first
+* 25 ns or so, and swap is the rest of it. Opening on p2e instead let a new decision move the left
+* plates of the ending phase 2 a few ns after p2e opened, and a long step that spanned both edges
+* carried part of that packet into the integrator.
+xarmed source1_n phase2 armed vddd vssd clockgen_nor2
 xarmed_delay armed armed_ramp vssd clockgen_rc length=200 side=10
 xarmed_late_n armed_ramp armed_late_n vddd vssd clockgen_slow
 xarmed_late armed_late_n armed_late vddd vssd clockgen_inv
