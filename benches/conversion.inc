@@ -11,9 +11,9 @@ set xtrtol=7
 save v(run) v(done) v(xtop.ve1) v(xtop.ve8) v(xtop.p1e) v(xtop.p2e) i(vdda) i(vddd)
 + v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11)
 * Trapezoidal integration at the default step control. The comparator's StrongARM samples levels
-* that its preamplifier chain has already taken to the rails, and the clock generator keeps its
-* states as charge, so no decision rests on a balance that a long step could tip. Trapezoidal runs
-* about twice as fast as Gear.
+* that its preamplifier chain has already taken to the rails, and the comparator and the clock
+* generator keep their states as charge, so no decision rests on a balance that a long step could
+* tip. Trapezoidal runs about twice as fast as Gear.
 option method=trap
 tran 20n $&tstop
 

@@ -46,9 +46,9 @@ xunit unitsrc 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 set num_threads=1
 save v(xsampler.plate_a) v(xsampler.plate_b) i(vunit)
 * Trapezoidal integration at the default step control. The comparator's StrongARM samples levels
-* that its preamplifier chain has already taken to the rails, and the clock generator keeps its
-* states as charge, so no decision rests on a balance that a long step could tip. Trapezoidal runs
-* about twice as fast as Gear.
+* that its preamplifier chain has already taken to the rails, and the comparator and the clock
+* generator keep their states as charge, so no decision rests on a balance that a long step could
+* tip. Trapezoidal runs about twice as fast as Gear.
 option method=trap
 tran 20n 148u
 

@@ -12,9 +12,9 @@ set num_threads=1
 set xtrtol=7
 save v(done) v(en) i(vdda) i(vddd)
 * Trapezoidal integration at the default step control. The comparator's StrongARM samples levels
-* that its preamplifier chain has already taken to the rails, and the clock generator keeps its
-* states as charge, so no decision rests on a balance that a long step could tip. Trapezoidal runs
-* about twice as fast as Gear.
+* that its preamplifier chain has already taken to the rails, and the comparator and the clock
+* generator keep their states as charge, so no decision rests on a balance that a long step could
+* tip. Trapezoidal runs about twice as fast as Gear.
 option method=trap
 tran 20n 200u
 

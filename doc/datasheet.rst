@@ -30,13 +30,14 @@ count of ones over N cycles is the result. The loop balances at
 which runs from 0.41 at -20 C to 0.60 at 105 C (tt, 1.8 V), about
 0.67 C per count at 1024 cycles.
 
-The comparator decides in a window of 20 to 36 ns that opens when the
-right plates of the transfer phase have let go, so the integrator is
-frozen while it decides. A continuous preamplifier chain (a
-resistor-loaded pair, a mirror-loaded pair and a level shift, biased from
-the reference) takes the integrator output against vcmc to full logic
-levels before the window opens. A StrongARM clocked by the window samples
-those levels and sets an SR latch, which holds bs until the next window.
+The comparator decides in a window of 25 to 46 ns that opens when the
+transfer phase has let go of the left plates, so the integrator is frozen
+while it decides and a new decision can only steer a later phase. A
+continuous preamplifier chain (a resistor-loaded pair, a mirror-loaded
+pair and a level shift, biased from the reference) takes the integrator
+output against vcmc to full logic levels before the window opens. A
+StrongARM clocked by the window samples those levels, and its decision is
+copied onto a MIM hold capacitor, which keeps bs until the next window.
 
 The loop is chopped. For the second half of each conversion the sequencer
 asserts chop. The clock generator then swaps the two phases of every left

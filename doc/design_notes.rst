@@ -132,19 +132,29 @@ control. The failures below were met while mending it.
   above and below, so one side is off in every decision and its state has
   a single DC solution. Its tail is four bias units behind the clock
   switch, so the outputs ramp over a few ns that the solver follows.
-- The window is now a one-shot of 20 to 36 ns after p2e opens (cclk =
-  armed and not armed delayed through poly and MIM), so nothing after it
-  can change q.
+- The window is now a one-shot of 20 to 36 ns (cclk = armed and not
+  armed delayed through poly and MIM), so nothing after it can change q.
 - An SR latch set through NAND gates on cclk directly from above and below
   flipped q from 1 to 0 in the single 2.3 ns trapezoidal step in which
   cclk fell, with the input at +55 mV. With Gear the same latch flipped
   while holding. Codes came out 1 to 2 counts off, with one or two
   decisions per corner wrong by 40 to 98 mV. A decision held as charge on
   a 100 fF MIM behind a transmission gate did not flip, and gave codes
-  within a count at every corner. With the StrongARM back in front of the
-  SR latch, the latch's set and clear come from the StrongARM's outputs,
-  and the conversions and the comparator bench decide right at every
-  corner.
+  within a count at every corner.
+- With the StrongARM back in front of an SR latch, the conversions and the
+  comparator bench decided right at the three corners. But the comparator
+  bench gave one wrong decision at +-200 mV at the crossing of ss at
+  1.98 V and 105 C and another at ss with low passives, and one of five
+  mismatch samples at tt gave 3 wrong decisions at +-200 mV. Trapezoidal
+  steps rang on q and qn by +-30 mV, and the latch flipped in one step
+  with set and clear both inactive. The same deck run outside signoff
+  decided right, so the outcome was numerical. Damped trapezoidal
+  integration (xmu = 0.4) cleared one crossing and made the other worse.
+  The SR latch is gone. The StrongARM's decision is buffered and copied
+  onto a 100 fF MIM through a transmission gate, which samples from about
+  5 ns after cclk rises until cclk falls, while the StrongARM evaluates
+  from cclk rising until 5 ns after cclk falls. The hold never sees the
+  StrongARM in reset, and the order comes from one poly and MIM delay.
 - The first replacements for the clock generator's six-NAND flip-flops
   were NAND latches. run_hold lost its state in the clock-low half, and 2
   of the first 14 phase-2 pulses were missing. A 128-cycle conversion took
@@ -156,6 +166,17 @@ control. The failures below were met while mending it.
 - run is held while the delayed clock is high, so phase 2 is blocked by
   the delayed clock itself before the latch opens. chop is taken in the
   gap after phase 2 and the plate swap in phase 1 after the window.
+- With the window opening on p2e, a new decision reached the left plates
+  of the ending phase 2 a few ns after p2e opened. That is harmless in the
+  circuit, since the right plates already float, but at the default step
+  control one step of about 12 ns spanned p2e opening, the decision and
+  the plate switch, and part of the plate's move reached the integrator.
+  One of five mismatch samples at tt gave 65 against its ideal 62, and the
+  crossing of ss with low passives gave 56 against 53. Offsets injected
+  into the op-amp (+-7 mV) and the comparator (+-11 mV) at tt did not
+  reproduce it. The window now opens when phase 2 has let go of the left
+  plates, so a decision can only steer a later phase. Every mismatch
+  sample and that crossing then gave exactly their ideal codes.
 - The comparator bench first referenced its stimulus to an unbuffered
   second vcm divider. Each step pulled the divider by about 40 fC, so the
   "200 mV" input was 191 mV. The divider is buffered in the bench.

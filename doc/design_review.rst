@@ -142,8 +142,9 @@ The first cut read and run
        integrator at vssa. With Gear the latch flipped 500 ns after a right
        decision. At the default step control the codes were 46 and 34
      - high
-     - The StrongARM evaluates only in a 20 to 36 ns window after p2e
-       opens and an SR latch holds q. A continuous preamplifier chain takes
+     - The StrongARM evaluates only in a short window after phase 2 has
+       let go of the left plates, and its decision is held as charge on a
+       MIM capacitor until the next window. A continuous preamplifier chain takes
        the input to full logic levels first, so the StrongARM's pair is
        steered all one way. The clock generator's flip-flops became
        charge-storage latches that close hundreds of ns after their data
