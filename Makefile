@@ -8,7 +8,7 @@ MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CELLS := bias frontend vcm opamp sampler comparator clockgen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plot sizing sizing-monomial test convert step-check fixed-charge plots clean
+.PHONY: all setup rtl layout layout-plot sizing sizing-monomial test convert step-check crossings fixed-charge plots clean
 
 all: rtl layout
 
@@ -62,6 +62,12 @@ step-check: setup rtl
 	sed 's/^tran \([^ ]*\) \([^ ]*\).*/tran \1 \2 0 0.5n/' benches/conversion.inc > $(STEP_DIR)/conversion_capped.inc
 	grep -q '^tran .* 0 0.5n$$' $(STEP_DIR)/conversion_capped.inc
 	$(PYTHON) benches/step_check.py $(STEP_DIR)/run
+
+# CORNER CROSSINGS
+# Each block's shortest testbench once at every crossing in benches/crossings.toml, outside CI, three
+# simulations at a time. Rewrites doc/crossings.rst; the runs go to build/crossings/.
+crossings: setup rtl layout
+	$(PYTHON) benches/crossings.py
 
 # FIXED CHARGE PER CYCLE, TYPICAL
 # Not a sign-off bench: it prints a figure for the datasheet and gates nothing.

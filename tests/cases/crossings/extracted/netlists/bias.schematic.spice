@@ -1,0 +1,2 @@
+.subckt bias vdda vssa en vbp ibias
+.ends
