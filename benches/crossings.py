@@ -387,7 +387,21 @@ def netlists(runs):
             "extracted layouts: " + joined(parts) + ".")
 
 
-def render(crossings, merged, runs):
+def tree_state():
+    """The commit that the runs see, and whether the tree has changes outside this page."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain"], capture_output=True,
+                                text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        raise ReportError("git cannot name the commit of the runs") from None
+    changed = [line for line in status.splitlines() if not line.endswith(DOCUMENT)]
+    where = f"uncommitted changes on top of commit {head}" if changed else f"commit {head}"
+    return f"{where}, on {time.strftime('%Y-%m-%d')}"
+
+
+def render(crossings, merged, runs, source=None):
     """doc/crossings.rst from the runs, refusing a crossing or bench that has no run."""
     names = [corner["name"] for corner in crossings]
     by_key = {(run.bench, run.corner): run for run in runs}
@@ -407,6 +421,8 @@ def render(crossings, merged, runs):
             "runs are outside CI. The rows and limits are the specification's, and every verdict is",
             "signoff's own, from ``signoff sim`` at the crossing with no mismatch samples.",
             "", netlists(runs), ""]
+    if source:
+        text += [f"The runs were made on {source}.", ""]
 
     # CROSSINGS AND TESTBENCHES
     text += ["Crossings and testbenches", "-------------------------", "",
@@ -476,9 +492,10 @@ def main():
     if not crossings:
         raise ReportError(f"{CONFIG}: no crossing")
     os.makedirs(FOLDER, exist_ok=True)
+    source = tree_state()
     runs = run_all(crossings, merged)
     with open(DOCUMENT, "w") as handle:
-        handle.write(render(crossings, merged, runs))
+        handle.write(render(crossings, merged, runs, source))
 
     failed = [run for run in runs
               if run.problem or any(not row.met and not stated_elsewhere(row) for row in run.rows)]
