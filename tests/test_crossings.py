@@ -197,3 +197,17 @@ def test_row_with_an_unknown_status_is_not_met():
     row = Row("iref_settling", "startup.iref_settle_us", "at most 20", "us", "1.0",
               "voided by an ngspice error", False)
     assert crossings.verdict(row) == "1.0 **voided by an ngspice error**"
+
+
+def test_page_names_the_commit_of_the_runs(config):
+    run = read(config, "extracted")
+    text = crossings.render(*config, every_run(config, [run]), "commit abc1234, on 2026-12-25")
+    assert "The runs were made on commit abc1234, on 2026-12-25." in text
+
+
+def test_tree_without_git_fails(monkeypatch):
+    def no_git(*args, **kwargs):
+        raise OSError("git: not found")
+    monkeypatch.setattr(crossings.subprocess, "run", no_git)
+    with pytest.raises(ReportError, match="git cannot name the commit"):
+        crossings.tree_state()
