@@ -184,6 +184,34 @@ control. The failures below were met while mending it.
   deck ran under signoff, and the index warnings voided the run. The
   levels are set one element at a time in a ``vector(14)``.
 
+Step control and run time
+-------------------------
+
+Every sensor bench runs at the default step control with trapezoidal
+integration. ``make step-check`` runs convert_128 at tt twice, at the
+default control and with the step capped at 0.5 ns, and fails if the codes
+differ by more than a count. CPU times are those of each run on one thread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Default control
+     - 0.5 ns cap
+   * - 23854ac (StrongARM and SR latch, window on p2e)
+     - 61, 223 s
+     - 61, 867 s
+   * - 0a424e8 (window after phase 2)
+     - 61, 99 s
+     - 61, 715 s
+   * - 8bd156d (decision held on MIM)
+     - 61, 121 s
+     - 61, 769 s
+
+The 1024-cycle conversion at tt on commit 8bd156d gave 490 against an ideal
+490 in 783 s of CPU on one thread (13.0 minutes, measured outside CI with
+``signoff sim`` alone), against 28.5 minutes with the first cut's 2 ns cap.
+
 Conversion benches
 ------------------
 
