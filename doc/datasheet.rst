@@ -158,8 +158,8 @@ Characteristics
 ---------------
 
 Figures are from ``signoff run signoff/costherm.toml`` and
-``signoff run signoff/opamp.toml`` on commit 23854ac (2026-12-25, outside
-CI), at tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C, passives high) and
+``signoff run signoff/opamp.toml`` in a run of ``.ci/run`` in a clean clone
+of commit 041d52f (2026-12-25), at tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C, passives high) and
 ff_hot (1.98 V, 105 C, passives low). Op-amp figures are extracted, the
 rest are schematic with the extracted op-amp.
 
@@ -224,39 +224,66 @@ rest are schematic with the extracted op-amp.
    * - Comparator offset
      - 
      - 0.63
-     - 0.53
+     - 0.52
      - 1.44 mV
+   * - bs valid after the rising clock edge
+     - 
+     - 27.1
+     - 42.0
+     - 21.2 ns
+   * - Comparator power, preamplifier chain and StrongARM
+     - 
+     - 3.5
+     - 2.4
+     - 5.6 µW
+   * - Clock generator power
+     - 
+     - 7.8
+     - 7.0
+     - 9.0 µW
    * - 128-cycle code against ideal
      - at most 2 counts
      - 0
-     - 1
-     - 1 count
+     - 0
+     - 0 count
    * - 128-cycle code / ideal code
      - 
      - 61 / 61
-     - 54 / 53
-     - 77 / 76
+     - 53 / 53
+     - 76 / 76
    * - Active power while converting
      - at most 130 µW at tt
-     - 39.4
-     - 28.4
-     - 59.8 µW
+     - 40.2
+     - 29.0
+     - 60.5 µW
    * - Power-down current, VDDA + VDDD
      - at most 300 nA at ff_hot
      - 
      - 
-     - 4.0 nA
+     - 4.6 nA
 
-The 1024-cycle conversion runs at tt only. Its code is 491 against an
-ideal 492, at 39.3 µW. It took 12.2 minutes in that run, on a machine
-running about twelve simulations at once.
+The 1024-cycle conversion runs at tt only. Its code is 490 against an
+ideal 490, at 40.2 µW. Alone it takes 13.0 minutes on one thread.
 
 With device mismatch at tt, the op-amp's gain in 10 samples is 77.46 to
 77.61 dB, the reference settles within 0.68 to 0.79 µs in 10 samples, and
 the comparator's offset in 5 samples is 0.04 to 11.1 mV with no wrong
-decision at +-200 mV. In 5 samples of the 128-cycle conversion the codes
-lie 0, 2, 1, 1 and 3 counts from their own ideal codes. The last misses
-the project's limit of 2 counts and stands in signoff/pending.
+decision at +-200 mV. In 5 samples of the 128-cycle conversion every code
+equals its own ideal code.
+
+With equal front-end inputs the fixed charge per cycle at tt is -0.67 fC
+with chop held off and +0.004 fC chopped (``make fixed-charge``, 64 cycles
+each, schematic with the op-amp's schematic, commit 041d52f), against
+0.066 fC for one count at 1024 cycles.
+
+The clock generator draws 7.8 µW at tt against the 5 µW of the plan's
+budget, and the comparator 5.6 µW at ff_hot against 5 µW. Both are inside
+the active-power limit, and neither has been reduced yet.
+
+At the corner crossings (doc/crossings.rst, ``make crossings``) every row
+holds. The op-amp's gain at ff, 1.62 V, 105 C is 60.04 dB extracted, only
+just above the 60 dB limit, because the input pair's VSD falls to about
+0.2 V there.
 
 Curves
 ------
@@ -334,10 +361,11 @@ width for its common centroid, which gives 77.5 dB at tt extracted and
 keeps the sizing check within 0.61 dB and 0.53 % on the schematic.
 
 The sizing tool predicts the typical corner only. At ff, 105 C and 1.62 V,
-a crossing that no sign-off corner holds, the gain falls to 63.4 dB because
-the pair's VSD drops to 0.20 V. The tool checks pair headroom at tt values
-plus the slow-cold shift, so a fast-hot headroom constraint is still to be
-added.
+a crossing that no sign-off corner holds, the gain falls to 60.04 dB
+extracted (63.4 dB with the tool's two units a side on the schematic)
+because the pair's VSD drops to about 0.2 V. The tool checks pair headroom
+at tt values plus the slow-cold shift, so a fast-hot headroom constraint is
+still to be added.
 
 Not built yet
 -------------

@@ -44,11 +44,12 @@ Results
 The op-amp is drawn (layout/opamp.tcl), so its figures and every
 simulation that contains it use its extracted netlist. The other blocks
 are schematics with estimated wire loads and junction areas. The figures
-below come from `signoff run signoff/costherm.toml` and
-`signoff run signoff/opamp.toml` on commit 23854ac (2026-12-25, outside
-CI, 8 cores). "Worst" is the worst corner of tt (1.8 V, 25 C), ss_cold
-(1.62 V, -20 C, passives high) and ff_hot (1.98 V, 105 C, passives low),
-or of the mismatch samples where the row has them.
+below come from a run of `.ci/run` in a clean clone of commit 041d52f
+(2026-12-25, 8 cores, empty HOME), which ran `signoff run` on
+signoff/costherm.toml and signoff/opamp.toml. "Worst" is the worst corner
+of tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot
+(1.98 V, 105 C, passives low), or of the mismatch samples where the row
+has them.
 
 | Figure | Limit | Value | Source | Status |
 |---|---|---|---|---|
@@ -61,37 +62,42 @@ or of the mismatch samples where the row has them.
 | Reference settling after enable | at most 20 us | 0.84 us (ss_cold) | schematic | met |
 | Front-end settling after enable | at most 20 us | 4.23 us (ss_cold) | schematic | met |
 | Reference settling, 10 mismatch samples | at most 20 us | 0.79 us | schematic | met |
-| 1024-cycle code against ideal, tt | at most 6 counts | 1 (491 against 492) | schematic, extracted op-amp | met |
-| 128-cycle code against ideal | at most 2 counts | 0 (tt), 1 (ss_cold), 1 (ff_hot) | schematic, extracted op-amp | met |
-| 128-cycle code against ideal, 5 mismatch samples | at most 2 counts | 3 (sample 5; the others 0 to 2) | schematic, extracted op-amp | unmet, pending |
+| 1024-cycle code against ideal, tt | at most 6 counts | 0 (490 against 490) | schematic, extracted op-amp | met |
+| 128-cycle code against ideal | at most 2 counts | 0 at every corner | schematic, extracted op-amp | met |
+| 128-cycle code against ideal, 5 mismatch samples | at most 2 counts | 0 in every sample | schematic, extracted op-amp | met |
 | Wrong comparator decisions at +-5, +-20, +-200 mV | none | none at any corner | schematic | met |
 | Comparator offset, 5 mismatch samples | at most 50 mV | 11.1 mV | schematic | met |
 | Wrong decisions at +-200 mV, 5 mismatch samples | none | none | schematic | met |
-| Active power, tt | at most 130 uW | 39.4 uW | schematic, extracted op-amp | met |
-| Power-down current, VDDA + VDDD, ff_hot | at most 300 nA | 4.0 nA | schematic, extracted op-amp | met |
+| Active power, tt | at most 130 uW | 40.2 uW | schematic, extracted op-amp | met |
+| Power-down current, VDDA + VDDD, ff_hot | at most 300 nA | 4.6 nA | schematic, extracted op-amp | met |
 | 128-cycle code against the model | at most 1 count | none | model not built | pending |
 | Error after two-point trim | at most 2.5 C | none | model not built | pending |
 
 The drawn op-amp has no DRC error in KLayout's deck or Magic's, and
 matches its schematic in LVS. The comparator rows (no wrong decision at
 +-5, +-20 and +-200 mV, and the two mismatch rows) and the 128-cycle
-mismatch row are the project's own, in signoff/costherm.toml.
+mismatch row are the project's own, in signoff/costherm.toml. That run
+of `.ci/run` took 14 minutes, and the 1024-cycle conversion alone takes
+13.0 minutes on one thread.
 
 The planted faults must be caught: tests/faults/startup_never_fires.patch
 must fail the reference-settling row at every corner, and
-tests/faults/opamp_centroid_swap.patch must fail the op-amp's LVS. The
-open items, each with its reason, are in signoff/pending, and CI prints
-them. The last line of the sensor's run is SIGNOFF OPEN, not SIGNOFF PASS:
-the sensor is not signed off. The op-amp's own run ends SIGNOFF PASS.
+tests/faults/opamp_centroid_swap.patch must fail the op-amp's LVS. Both
+were caught in that run. The open items, each with its reason, are in
+signoff/pending, which CI prints. The sensor's run ends SIGNOFF OPEN, not
+SIGNOFF PASS: the sensor is not signed off. The op-amp's own run ends
+SIGNOFF PASS.
 
 The benches run at the default step control with trapezoidal integration.
 `make step-check` runs convert_128 at tt at the default control and with
-a 0.5 ns step cap; both gave code 61 (doc/design_notes.rst). The fixed
-charge per cycle with equal front-end inputs, from `make fixed-charge` at
-tt, is -0.67 fC with chop held off and +0.006 fC chopped (one count at
-1024 cycles is about 0.066 fC). `make crossings` runs each block's
-shortest bench at the corner crossings outside CI and writes
-doc/crossings.rst. The datasheet is doc/datasheet.rst, the design review
+a 0.5 ns step cap; both gave code 61 on commit 8bd156d
+(doc/design_notes.rst). The fixed charge per cycle with equal front-end
+inputs, from `make fixed-charge` at tt on commit 041d52f (schematic, the
+op-amp too), is -0.67 fC with
+chop held off and +0.004 fC chopped (one count at 1024 cycles is about
+0.066 fC). `make crossings` runs each block's shortest bench at the corner
+crossings outside CI and writes doc/crossings.rst, where every row is met
+on commit 361bb9b. The datasheet is doc/datasheet.rst, the design review
 doc/design_review.rst and the design failures met doc/design_notes.rst.
 
 Set-up and use
@@ -100,9 +106,12 @@ Set-up and use
 The project needs ngspice (45 or later, with XSPICE and d_cosim), Icarus
 Verilog, Magic, KLayout's Python module (for the layout plot), Python 3.11
 with pip, GNU make, the SKY130 PDK under $PDK_ROOT, and
-`signoff`, the sign-off command, which must be installed on the machine. Only
-a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that everything that failed is on the pending list in signoff/pending.
+`signoff`, the sign-off command, which must be installed on the machine.
+Each configuration's run ends with its own verdict line. Only a run whose
+last line reads SIGNOFF PASS is signed off, and the sensor is signed off
+only when the runs of every configuration in signoff/ end so; SIGNOFF OPEN
+means that everything that failed is on the pending list in
+signoff/pending.
 
 One 1024-cycle conversion at typical, printing the code:
 
