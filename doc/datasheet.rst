@@ -263,7 +263,8 @@ rest are schematic with the extracted op-amp.
      - 4.6 nA
 
 The 1024-cycle conversion runs at tt only. Its code is 490 against an
-ideal 490, at 40.2 µW. Alone it takes 13.0 minutes on one thread.
+ideal 490, at 40.2 µW. Alone it takes 13 to 18 minutes on one thread,
+depending on the machine (Design notes, Step control and run time).
 
 With device mismatch at tt, the op-amp's gain in 10 samples is 77.46 to
 77.61 dB, the reference settles within 0.68 to 0.79 µs in 10 samples, and

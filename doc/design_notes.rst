@@ -211,6 +211,12 @@ differ by more than a count. CPU times are those of each run on one thread.
 The 1024-cycle conversion at tt on commit 8bd156d gave 490 against an ideal
 490 in 783 s of CPU on one thread (13.0 minutes, measured outside CI with
 ``signoff sim`` alone), against 28.5 minutes with the first cut's 2 ns cap.
+The same run on commit cab6fe0, whose circuits are those of 8bd156d, took
+17.7 minutes (1056 s of user CPU) on another machine, measured the same
+way; in that machine's clean-clone CI run it took 18.6 minutes of wall time
+beside the other benches, and the whole of CI 21 minutes. The 20-minute
+aim for this run (costherm architecture, CPU time) is met on both
+machines, with less margin on the second.
 
 Conversion benches
 ------------------

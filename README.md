@@ -77,8 +77,11 @@ The drawn op-amp has no DRC error in KLayout's deck or Magic's, and
 matches its schematic in LVS. The comparator rows (no wrong decision at
 +-5, +-20 and +-200 mV, and the two mismatch rows) and the 128-cycle
 mismatch row are the project's own, in signoff/costherm.toml. That run
-of `.ci/run` took 14 minutes, and the 1024-cycle conversion alone takes
-13.0 minutes on one thread.
+of `.ci/run` took 14 minutes. A second clean-clone run, of commit cab6fe0
+on another 8-core machine, took 21 minutes. The 1024-cycle conversion
+alone, on one thread, took 13.0 minutes on the first machine (commit
+8bd156d) and 17.7 minutes on the second (commit cab6fe0); the run time
+follows the machine.
 
 The planted faults must be caught: tests/faults/startup_never_fires.patch
 must fail the reference-settling row at every corner, and
