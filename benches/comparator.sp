@@ -57,6 +57,8 @@ xcout out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .control
 set num_threads=1
 save v(out) v(vcmc) v(q) v(bs) v(cclk) v(p2e) v(xdut.above) i(vcmp) i(vddd)
+* Trapezoidal integration at the default step control, as in the conversion benches.
+option method=trap
 tran 20n 49u
 
 let input = v(out) - v(vcmc)

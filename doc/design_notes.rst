@@ -187,8 +187,12 @@ control. The failures below were met while mending it.
 Step control and run time
 -------------------------
 
-Every sensor bench runs at the default step control with trapezoidal
-integration. ``make step-check`` runs convert_128 at tt twice, at the
+The conversion, power-down, fixed-charge and comparator benches run at the
+default step control with trapezoidal integration, which each deck names.
+The start-up bench keeps Gear (see above) and a 10 ns maximum step, which
+sets the resolution of its settling times: at ss_cold on commit 3007b06 its
+figures were 0.840 and 4.230 µs with the cap and 0.840 and 4.240 µs at the
+default control. ``make step-check`` runs convert_128 at tt twice, at the
 default control and with the step capped at 0.5 ns, and fails if the codes
 differ by more than a count. CPU times are those of each run on one thread.
 

@@ -155,8 +155,9 @@ The first cut read and run
    * - The 2 ns step cap makes CI slow and hides races: convert_128 took
        312 s at ss_cold, convert_1024 28.5 minutes on one thread
      - high
-     - Every sensor bench runs at the default step control with
-       trapezoidal integration, which each deck names
+     - The conversion, power-down, fixed-charge and comparator benches run
+       at the default step control with trapezoidal integration, which
+       each deck names
      - The convert_1024 run time, recorded in doc/design_notes.rst, and
        ``make step-check``
    * - A +-5 mV comparator row under mismatch cannot pass: the lvt pair's

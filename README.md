@@ -91,7 +91,10 @@ signoff/pending, which CI prints. The sensor's run ends SIGNOFF OPEN, not
 SIGNOFF PASS: the sensor is not signed off. The op-amp's own run ends
 SIGNOFF PASS.
 
-The benches run at the default step control with trapezoidal integration.
+The conversion, power-down, fixed-charge and comparator benches run at the
+default step control with trapezoidal integration; the start-up bench uses
+Gear with a 10 ns maximum step, which sets the resolution of its settling
+times.
 `make step-check` runs convert_128 at tt at the default control and with
 a 0.5 ns step cap; both gave code 61 on commit 8bd156d
 (doc/design_notes.rst). The fixed charge per cycle with equal front-end
