@@ -278,11 +278,12 @@ each, schematic with the op-amp's schematic, commit 041d52f), against
 0.066 fC for one count at 1024 cycles.
 
 The clock generator draws 7.8 µW at tt against the 5 µW of the plan's
-budget, and the comparator 5.6 µW at ff_hot against 5 µW. Both are inside
+budget, and the comparator 5.6 µW at ff_hot against 5 µW (comparator
+bench, schematic, in the clean-clone run of ``.ci/run`` on commit 3007b06). Both are inside
 the active-power limit, and neither has been reduced yet.
 
-At the corner crossings (doc/crossings.rst, ``make crossings``) every row
-holds. The op-amp's gain at ff, 1.62 V, 105 C is 60.04 dB extracted, only
+At the corner crossings (doc/crossings.rst, ``make crossings`` on commit
+361bb9b) every row holds. The op-amp's gain at ff, 1.62 V, 105 C is 60.04 dB extracted, only
 just above the 60 dB limit, because the input pair's VSD falls to about
 0.2 V there.
 
@@ -292,16 +293,17 @@ Curves
 .. image:: frontend_temperature.png
 
 VBE and ΔVBE of the front end over temperature at tt, 1.8 V, from the bias
-and front-end schematics (``make plots``).
+and front-end schematics (``make plots`` on commit 3007b06).
 
 .. image:: opamp_open_loop.png
 
 Open-loop response of the integrator's op-amp at tt, 1.8 V, 25 C, into the
-integrator load, from the schematic (``make plots``).
+integrator load, from the schematic (``make plots`` on commit 3007b06).
 
 .. image:: opamp_layout.png
 
-The op-amp as drawn by layout/opamp.tcl (``make layout-plot``), 68.4 by
+The op-amp as drawn by layout/opamp.tcl (``make layout-plot`` on commit
+3007b06), 68.4 by
 48.4 µm. The input pair is a common centroid of four units a side, ABBA
 over BAAB with a dummy at each row end, between the PMOS mirrors above
 and the NMOS mirror and second stage below. Cc and Rz sit beside the
