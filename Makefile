@@ -8,7 +8,8 @@ MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CELLS := bias frontend vcm opamp sampler comparator clockgen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl layout layout-plot sizing sizing-monomial test convert step-check crossings fixed-charge plots clean
+.PHONY: all setup rtl logic-sim flow layout layout-plot sizing sizing-monomial test convert model step-check crossings
+.PHONY: fixed-charge plots clean
 
 all: rtl layout
 
@@ -21,6 +22,14 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $<
+
+# Both Icarus testbenches, as the logic_sim bench runs them
+logic-sim:
+	$(PYTHON) benches/logic_sim.py
+
+# The stock OpenROAD flow on the sequencer, about a minute and a half. Everything lands in build/flow/.
+flow:
+	flow/run.sh build/flow
 
 # OP-AMP LAYOUT
 # Magic draws the cell from the kit's generators. The GDS stays under build/ and is never committed.
@@ -48,8 +57,17 @@ test: setup rtl layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # ONE 1024-CYCLE CONVERSION AT TYPICAL
-convert: setup rtl
-	signoff sim signoff/costherm.toml convert_1024 --corner tt
+# Prints the code and the temperature that it reads with the model's trim of the typical part.
+CONVERT_DIR := build/convert
+
+convert: setup rtl layout
+	signoff sim signoff/costherm.toml convert_1024 --corner tt --out $(CONVERT_DIR)
+	$(PYTHON) -m model.read --code-file $(CONVERT_DIR)/spec/convert_1024/tt/code.txt
+
+# MODEL
+# The model bench at the typical corner. Its run and trim_error.csv go to build/model/tt/.
+model: setup layout
+	signoff sim signoff/costherm.toml model --corner tt --out build/model/tt
 
 # STEP CHECK
 # convert_128 at tt at the default step control and with a 0.5 ns step cap, about 20 minutes outside
@@ -84,9 +102,11 @@ build/fixed_charge/run.sp: benches/fixed_charge.sp $(CELLS:%=circuits/%.spice)
 	sed 1d $< | sed 's#$$ROOT#$(CURDIR)#g' >> $@
 
 # DATASHEET CURVES
-# Rewrites the committed PNG files in doc/ from typical-corner schematic runs.
-plots: setup
+# Rewrites the committed PNG files in doc/ at the typical corner: the front end and the op-amp from
+# their schematics, the trim error from the model bench, whose run goes to build/plots/model/.
+plots: setup layout
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/trim_plot.py
 
 clean:
 	rm -rf build

@@ -132,8 +132,10 @@ control. The failures below were met while mending it.
   above and below, so one side is off in every decision and its state has
   a single DC solution. Its tail is four bias units behind the clock
   switch, so the outputs ramp over a few ns that the solver follows.
-- The window is now a one-shot of 20 to 36 ns (cclk = armed and not
-  armed delayed through poly and MIM), so nothing after it can change q.
+- The window is now a one-shot (cclk = armed and not armed delayed
+  through poly and MIM), so nothing after it can change q. It lasts 25.2
+  ns at ff_hot, 33.1 ns at tt and 46.1 ns at ss_cold (comparator bench,
+  schematic, clean-clone CI run of commit 728092d).
 - An SR latch set through NAND gates on cclk directly from above and below
   flipped q from 1 to 0 in the single 2.3 ns trapezoidal step in which
   cclk fell, with the input at +55 mV. With Gear the same latch flipped
@@ -288,3 +290,50 @@ Op-amp layout
   fell from 73.2 to 70.6 dB, with the sizing check still at 0.61 dB and
   0.53 % at tt. circuits/opamp.sizing.toml still gives the tool's two units
   of 4.95 µm a side.
+
+Model
+-----
+
+- The plan took the sampled front-end voltages to equal their DC values,
+  because the emitter nodes recover within a few ns of each packet. The
+  model's 24-cycle switching run shows sampled ve1 and ΔVBE 50 to 60 µV
+  below DC at every corner (tt: -57 and -59 µV), and convert_1024's own
+  samples at tt agree (708.14 and 54.041 mV sampled, 708.205 and 54.096 mV
+  at DC). That is about 0.25 count at 1024 cycles. The model shifts its
+  DC sweeps by the difference that it measures at the corner, and trim
+  removes what is left.
+- The fixed charge per cycle with equal inputs is 0.66 to 0.77 fC
+  unchopped (model bench, every corner), above the 0.25 to 0.45 fC that the
+  design review estimated for switch charge alone. The chop leaves +0.026
+  fC at tt, -0.052 fC at ss_cold and +0.029 fC at ff_hot averaged over both
+  halves, inside the 0.15 fC budget. The model takes the two halves'
+  measured charges separately, so the first-order cancellation and what it
+  leaves are both in its codes.
+- The noise estimate from .noise is about 0.23 fC per packet, mostly the
+  op-amp's noise in phase 2. kT/C of the sampling capacitors alone is about
+  0.05 fC. It adds about 0.1 C at the worst reading, inside the noise
+  budget.
+- With Q1 and Q8 swapped every packet drives the integrator the same way,
+  both trim codes come out 0 and the trim line has no slope. The trim then
+  reports the error of the best constant reading (half the range, 62.5 C)
+  rather than dividing by zero, so that the planted fault fails the
+  trim_error row by its figure.
+
+Sequencer and flow
+------------------
+
+- The first floorplan of the sequencer (30 % utilisation, 1 µm core
+  margin) put a power stripe at the die's edge, which left 7 to 8 metal
+  spacing violations against the edge pins, and detailed routing ran for
+  many minutes trying to clear them. An explicit 100 by 100 µm die with a
+  90 µm core keeps the stripes' via stacks clear of the pins, and the route
+  is clean.
+- The kit has no standard-cell Liberty at 1.62 V, 1.98 V or -20 C. Of the
+  nearest views, in trial runs of the flow outside CI, ss at -40 C and
+  1.60 V left less setup slack than ss at 100 C (1.4437 against 1.4653 ns), and ff at -40 C and 1.95 V less hold
+  slack than ff at 100 C (0.0716 against 0.0868 ns), so both flow corners
+  sit at -40 C, just outside the sensor's range.
+- OpenROAD's fast-corner hold slack moves by a few ps with the Liberty
+  loaded as the slow corner in the same session (0.0868 against 0.0911 ns
+  for the same fast view). The logic_flow bench reads the slack that the
+  flow's own per-corner report gives after routing.

@@ -91,7 +91,7 @@ def opamp_curve():
     bottom.grid(True, which="both", alpha=0.3)
     figure.suptitle("Op-amp open loop, integrator load, tt 1.8 V 25 C (schematic)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(os.path.join(ROOT, "doc", "opamp_open_loop.png"), dpi=80)
+    figure.savefig(os.path.join(ROOT, "doc", "opamp_open_loop.png"), dpi=100)
 
 
 def frontend_curve():
@@ -113,7 +113,7 @@ def frontend_curve():
     left.grid(True, alpha=0.3)
     figure.suptitle("Front end, tt 1.8 V (schematic)", fontsize=9)
     figure.tight_layout()
-    figure.savefig(os.path.join(ROOT, "doc", "frontend_temperature.png"), dpi=80)
+    figure.savefig(os.path.join(ROOT, "doc", "frontend_temperature.png"), dpi=100)
     for row in table:
         print(f"{row[0]:6.0f} C  VBE {1e3 * row[1]:7.2f} mV  delta VBE {1e3 * (row[1] - row[2]):6.2f} mV")
 

@@ -1,0 +1,11 @@
+set report $::env(REPORTS_DIR)/6_corner_slack.rpt
+close [open $report w]
+
+foreach corner $::env(CORNERS) {
+    foreach {check delay} {setup max hold min} {
+        set file [open $report a]
+        puts $file "\n$corner $check"
+        close $file
+        report_checks -path_delay $delay -scenes $corner -format slack_only -digits 4 >> $report
+    }
+}

@@ -1,0 +1,4 @@
+// A testbench that ends without its final line.
+module silent_tb;
+    initial $finish;
+endmodule

@@ -36,7 +36,14 @@ Block diagram
 Every block is one hand-written SPICE subcircuit in circuits/, and
 circuits/costherm.spice only connects them. The sequencer is
 rtl/sequencer.sv and runs inside the circuit testbenches through d_cosim
-with Icarus.
+with Icarus. Its own testbenches are in tests/logic/, and flow/ runs it
+through the stock OpenROAD flow for sky130hd.
+
+The Python model (model/) runs the chopped incremental modulator cycle by
+cycle with quantization, integrator leak, the capacitor ratio, the fixed
+charge per cycle, kT/C noise (an estimate from .noise) and pnp spread from
+fixed-seed mismatch samples, all taken from block simulations at the corner
+being judged, and applies two-point trim at 0 and 85 C.
 
 Results
 -------
@@ -70,8 +77,18 @@ has them.
 | Wrong decisions at +-200 mV, 5 mismatch samples | none | none | schematic | met |
 | Active power, tt | at most 130 uW | 40.2 uW | schematic, extracted op-amp | met |
 | Power-down current, VDDA + VDDD, ff_hot | at most 300 nA | 4.6 nA | schematic, extracted op-amp | met |
-| 128-cycle code against the model | at most 1 count | none | model not built | pending |
-| Error after two-point trim | at most 2.5 C | none | model not built | pending |
+| 128-cycle count at 25 C against the model | at most 1 count | 0 at every corner | schematic, extracted op-amp, against the model | met |
+| Error after two-point trim | at most 2.5 C | 0.81 C (tt and ff_hot) | model | met |
+| Error after two-point trim, stretch | at most 1 C | 0.81 C | model | met, gates nothing |
+| Sequencer testbench failures | none | 0 in 1,132,455 checks | RTL, Icarus | met |
+| Unknown outputs after reset | none | 0 | RTL, Icarus | met |
+| Routing violations, stock OpenROAD flow | none | 0 | routed layout | met |
+| Worst slack, slow and fast, 5 % derate | at least 0 ns | 1.43 ns slow, 0.105 ns fast | routed layout | met |
+
+The last seven rows come from `signoff sim` runs of the model,
+model_match, logic_sim and logic_flow benches on the working tree of
+2026-12-25 (commit 728092d with the model, the sequencer's testbenches and
+its flow added), not from that run of `.ci/run`.
 
 The drawn op-amp has no DRC error in KLayout's deck or Magic's, and
 matches its schematic in LVS. The comparator rows (no wrong decision at
@@ -84,12 +101,11 @@ alone, on one thread, took 13.0 minutes on the first machine (commit
 follows the machine.
 
 The planted faults must be caught: tests/faults/startup_never_fires.patch
-must fail the reference-settling row at every corner, and
-tests/faults/opamp_centroid_swap.patch must fail the op-amp's LVS. Both
-were caught in that run. The open items, each with its reason, are in
-signoff/pending, which CI prints. The sensor's run ends SIGNOFF OPEN, not
-SIGNOFF PASS: the sensor is not signed off. The op-amp's own run ends
-SIGNOFF PASS.
+must fail the reference-settling row at every corner,
+tests/faults/pnp_swap.patch (Q1 and Q8 swapped) the error after trim,
+tests/faults/opamp_centroid_swap.patch the op-amp's LVS, and
+tests/faults/count_not_cleared.patch the sequencer's testbench. Open
+items, each with its reason, go in signoff/pending, which CI prints.
 
 The conversion, power-down, fixed-charge and comparator benches run at the
 default step control with trapezoidal integration; the start-up bench uses
@@ -110,8 +126,9 @@ Set-up and use
 --------------
 
 The project needs ngspice (45 or later, with XSPICE and d_cosim), Icarus
-Verilog, Magic, KLayout's Python module (for the layout plot), Python 3.11
-with pip, GNU make, the SKY130 PDK under $PDK_ROOT, and
+Verilog, Magic, Yosys, OpenROAD with OpenROAD-flow-scripts under
+$FLOW_HOME, KLayout (and its Python module for the layout plot), Python
+3.11 with pip, GNU make, the SKY130 PDK under $PDK_ROOT, and
 `signoff`, the sign-off command, which must be installed on the machine.
 Each configuration's run ends with its own verdict line. Only a run whose
 last line reads SIGNOFF PASS is signed off, and the sensor is signed off
@@ -119,7 +136,8 @@ only when the runs of every configuration in signoff/ end so; SIGNOFF OPEN
 means that everything that failed is on the pending list in
 signoff/pending.
 
-One 1024-cycle conversion at typical, printing the code:
+One 1024-cycle conversion at typical, printing the code and the
+temperature that it reads with the model's trim of the typical part:
 
     make convert
 
@@ -137,4 +155,8 @@ build/layout/opamp.gds and `make layout-plot` redraws doc/opamp_layout.png
 from it, `make fixed-charge` prints the fixed charge per cycle of the
 integrator with chop held off and chopped, `make step-check` compares a
 128-cycle conversion at the default step control and with a 0.5 ns cap,
-and `make crossings` runs the corner crossings.
+`make crossings` runs the corner crossings, `make model` runs the
+model at typical into build/model/tt, `make logic-sim` runs the
+sequencer's two Icarus testbenches, `make flow` runs the stock OpenROAD
+flow on the sequencer into build/flow, and `make plots` redraws the
+datasheet's curves.
