@@ -29,8 +29,7 @@ count of ones over N cycles is the result. The loop balances at
 
 which runs from 0.41 at -20 C to 0.59 at 105 C at tt and 1.8 V, about
 0.67 C per count at 1024 cycles. These values come from the front end's
-operating points in ``make plots`` (schematic, working tree of
-2026-12-25).
+operating points in ``make plots`` (schematic, commit 7dbe1e9).
 
 The comparator decides in a window that opens when the transfer phase has
 let go of the left plates, so the integrator is frozen while it decides and
@@ -166,19 +165,19 @@ mode. A 1024-cycle conversion ends about 1.05 ms after start at 1 MHz.
 
 The sequencer's self-checking testbench in Icarus gave no failure in
 1,132,455 checks, and its reset test no unknown output
-(``signoff sim signoff/costherm.toml logic_sim`` on the working tree of
-2026-12-25). The kit's stock OpenROAD flow on sky130hd routed it with no
+(logic_sim bench in the run of ``.ci/run`` on commit 7dbe1e9 named under
+Characteristics). The kit's stock OpenROAD flow on sky130hd routed it with no
 violation. With a 5 % derate its worst slack is 1.43 ns at the slow corner
 and 0.105 ns at the fast one, timed with the kit's ss 1.60 V and ff 1.95 V
 views at -40 C, the nearest to the supply range
-(``signoff sim signoff/costherm.toml logic_flow``, same working tree).
+(logic_flow bench, same run).
 
 Characteristics
 ---------------
 
 Figures are from ``signoff run signoff/costherm.toml`` and
 ``signoff run signoff/opamp.toml`` in a run of ``.ci/run`` in a clean clone
-of commit 728092d (2026-12-25, 8 cores). Typical is tt (1.8 V, 25 C). Min
+of commit 7dbe1e9 (2026-12-25, 8 cores). Typical is tt (1.8 V, 25 C). Min
 and max are over tt, ss_cold (1.62 V, -20 C, passives high) and ff_hot
 (1.98 V, 105 C, passives low), with the corner that gave them in
 parentheses. A row with one value was judged at one corner only.
@@ -362,9 +361,6 @@ parentheses. A row with one value was judged at one corner only.
      - at most 1
      - schematic, extracted op-amp, against the model
 
-The last two rows are not from the CI run but from the model's runs named
-under Model.
-
 The 128-cycle codes are 53, 61 and 76 at ss_cold, tt and ff_hot, each
 equal to its ideal code. The 1024-cycle conversion runs at tt only, and its
 code is 490 against an ideal 490, at 40.2 µW. Alone it takes 13 to 18
@@ -469,6 +465,13 @@ to 1.98 V (scratch runs of the bias and front end at every corner, outside
 CI), about 0.3 count or 0.2 C over the whole range. The model reads at
 1.62, 1.8 and 1.98 V, so its error after trim carries this term.
 
+``make convert`` runs the 1024-cycle conversion at tt, 1.8 V, 25 C and
+reads its code with the model's trim of the typical part, taken on the
+cells that the conversion simulated. The conversion of the CI run on
+commit 7dbe1e9 gave code 490, which the model's trim codes 1809 and 2317
+read as 25.25 C (``python3 -m model.read`` on that run's code.txt, commit
+7dbe1e9).
+
 Power-down
 ----------
 
@@ -518,10 +521,10 @@ The error after trim is the worst over -20 to 105 C, the three supplies
 and the nominal part and its samples. Each sample keeps the nominal
 part's sampling shift, fixed charge, leak and noise.
 
-The figures below are from ``signoff sim signoff/costherm.toml model
---corner X`` and ``signoff sim signoff/costherm.toml model_match --corner
-X`` on the working tree of 2026-12-25 (commit 728092d with the model
-added). The model_match rows run at 25 C at the corner's process, supply
+The figures below are from the model and model_match benches in the run
+of ``.ci/run`` on commit 7dbe1e9 named under Characteristics. The
+per-supply errors are read from the model bench's trim_error.csv in that
+run. The model_match rows run at 25 C at the corner's process, supply
 and passives.
 
 .. list-table::
@@ -626,8 +629,7 @@ Curves
 
 VBE and ΔVBE of the front end over temperature at tt, 1.8 V, from the
 operating points of the bias and front-end schematics (``make plots`` on
-the working tree of 2026-12-25, whose circuits are those of commit
-728092d).
+commit 7dbe1e9).
 
 .. image:: opamp_open_loop.png
 
@@ -637,9 +639,8 @@ integrator load, from the schematic (the same ``make plots`` run).
 .. image:: trim_error.png
 
 Error after two-point trim against temperature at 1.62, 1.8 and 1.98 V,
-from the model at tt (``make plots``, which runs ``signoff sim
-signoff/costherm.toml model --corner tt`` on the working tree of
-2026-12-25). The lines are the nominal part, and each shaded band spans the
+from the model at tt (``make plots`` on commit 7dbe1e9, which runs
+``signoff sim signoff/costherm.toml model --corner tt``). The lines are the nominal part, and each shaded band spans the
 10 mismatch samples at its supply. The grey lines mark the trim
 temperatures. The sawtooth is the quantization of the 1024-cycle reading,
 and the readings at 1.62 V sit slightly above those at 1.98 V because the
@@ -720,7 +721,7 @@ low, and their pad keeps the gain constraint safe.
 The drawn op-amp splits each side of the pair into four units of half the
 width for its common centroid. That gives 77.5 dB at tt extracted, and the
 sizing check on the schematic stays within 0.61 dB and 0.53 % of the
-prediction (run of ``.ci/run`` on commit 728092d).
+prediction (run of ``.ci/run`` on commit 7dbe1e9).
 
 The sizing tool predicts the typical corner only. At ff, 105 C and 1.62 V,
 a crossing that no sign-off corner holds, the gain falls to 60.04 dB

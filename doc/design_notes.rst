@@ -298,21 +298,24 @@ Model
   because the emitter nodes recover within a few ns of each packet. The
   model's 24-cycle switching run shows sampled ve1 and ΔVBE 50 to 60 µV
   below DC at every corner (tt: -57 and -59 µV), and convert_1024's own
-  samples at tt agree (708.14 and 54.041 mV sampled, 708.205 and 54.096 mV
-  at DC). That is about 0.25 count at 1024 cycles. The model shifts its
+  samples at tt agree (708.144 and 54.041 mV sampled, 708.205 and 54.096 mV
+  in the model's DC sweep at 25 C and 1.8 V). These figures come from the
+  model and convert_1024 benches in the clean-clone CI run of commit
+  7dbe1e9. That is about 0.25 count at 1024 cycles. The model shifts its
   DC sweeps by the difference that it measures at the corner, and trim
   removes what is left.
 - The fixed charge per cycle with equal inputs is 0.66 to 0.77 fC
-  unchopped (model bench, every corner), above the 0.25 to 0.45 fC that the
+  unchopped (model bench, every corner, same run), above the 0.25 to 0.45 fC that the
   design review estimated for switch charge alone. The chop leaves +0.026
   fC at tt, -0.052 fC at ss_cold and +0.029 fC at ff_hot averaged over both
   halves, inside the 0.15 fC budget. The model takes the two halves'
   measured charges separately, so the first-order cancellation and what it
   leaves are both in its codes.
-- The noise estimate from .noise is about 0.23 fC per packet, mostly the
-  op-amp's noise in phase 2. kT/C of the sampling capacitors alone is about
-  0.05 fC. It adds about 0.1 C at the worst reading, inside the noise
-  budget.
+- The noise estimate from .noise is 0.22 to 0.25 fC per packet (same
+  run). In scratch runs of the model outside CI most of it was the
+  op-amp's noise in phase 2, kT/C of the sampling capacitors alone was
+  about 0.05 fC, and the noise added about 0.1 C at the worst reading,
+  inside the noise budget.
 - With Q1 and Q8 swapped every packet drives the integrator the same way,
   both trim codes come out 0 and the trim line has no slope. The trim then
   reports the error of the best constant reading (half the range, 62.5 C)
@@ -324,7 +327,7 @@ Sequencer and flow
 
 - The first floorplan of the sequencer (30 % utilisation, 1 µm core
   margin) put a power stripe at the die's edge, which left 7 to 8 metal
-  spacing violations against the edge pins, and detailed routing ran for
+  spacing violations against the edge pins in trial runs of the flow, and detailed routing ran for
   many minutes trying to clear them. An explicit 100 by 100 µm die with a
   90 µm core keeps the stripes' via stacks clear of the pins, and the route
   is clean.

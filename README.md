@@ -51,7 +51,7 @@ Results
 The op-amp is drawn (layout/opamp.tcl), so its figures and every
 simulation that contains it use its extracted netlist. The other blocks
 are schematics with estimated wire loads and junction areas. The figures
-below come from a run of `.ci/run` in a clean clone of commit 041d52f
+below come from a run of `.ci/run` in a clean clone of commit 7dbe1e9
 (2026-12-25, 8 cores, empty HOME), which ran `signoff run` on
 signoff/costherm.toml and signoff/opamp.toml. "Worst" is the worst corner
 of tt (1.8 V, 25 C), ss_cold (1.62 V, -20 C, passives high) and ff_hot
@@ -85,27 +85,25 @@ has them.
 | Routing violations, stock OpenROAD flow | none | 0 | routed layout | met |
 | Worst slack, slow and fast, 5 % derate | at least 0 ns | 1.43 ns slow, 0.105 ns fast | routed layout | met |
 
-The last seven rows come from `signoff sim` runs of the model,
-model_match, logic_sim and logic_flow benches on the working tree of
-2026-12-25 (commit 728092d with the model, the sequencer's testbenches and
-its flow added), not from that run of `.ci/run`.
-
 The drawn op-amp has no DRC error in KLayout's deck or Magic's, and
 matches its schematic in LVS. The comparator rows (no wrong decision at
 +-5, +-20 and +-200 mV, and the two mismatch rows) and the 128-cycle
 mismatch row are the project's own, in signoff/costherm.toml. That run
-of `.ci/run` took 14 minutes. A second clean-clone run, of commit cab6fe0
-on another 8-core machine, took 21 minutes. The 1024-cycle conversion
-alone, on one thread, took 13.0 minutes on the first machine (commit
-8bd156d) and 17.7 minutes on the second (commit cab6fe0); the run time
-follows the machine.
+of `.ci/run` took 1170 s (19.5 minutes), of which the 1024-cycle
+conversion took 16.4 minutes beside the other benches. An earlier
+clean-clone run, of commit 041d52f on another 8-core machine, took 14
+minutes. The 1024-cycle conversion alone, on one thread, took 13.0 minutes
+on that machine (commit 8bd156d) and 17.7 minutes on this one (commit
+cab6fe0), so the run time follows the machine.
 
 The planted faults must be caught: tests/faults/startup_never_fires.patch
 must fail the reference-settling row at every corner,
 tests/faults/pnp_swap.patch (Q1 and Q8 swapped) the error after trim,
 tests/faults/opamp_centroid_swap.patch the op-amp's LVS, and
-tests/faults/count_not_cleared.patch the sequencer's testbench. Open
-items, each with its reason, go in signoff/pending, which CI prints.
+tests/faults/count_not_cleared.patch the sequencer's testbench. All four
+were caught in that run, and both configurations ended SIGNOFF PASS.
+signoff/pending, which CI prints, is empty. Open items, each with its
+reason, go there.
 
 The conversion, power-down, fixed-charge and comparator benches run at the
 default step control with trapezoidal integration; the start-up bench uses
