@@ -132,15 +132,20 @@ def ideal_code(vbe, delta_vbe, cycles, alpha=ALPHA):
 
 # BENCH
 
-def main(folder):
-    level = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+def measure(folder, level):
+    """Code, cycles, sampled VBE and delta-VBE, and ideal code of a conversion deck's run."""
     code, cycles = read_code(os.path.join(folder, "code.txt"))
     names = {"time": "time", "ve1": "v(xtop.ve1)", "ve8": "v(xtop.ve8)",
              "p1e": "v(xtop.p1e)", "p2e": "v(xtop.p2e)", "run": "v(run)"}
     columns = read_table(os.path.join(folder, "frontend.txt"), list(names.values()))
     table = {key: columns[name] for key, name in names.items()}
     vbe, delta_vbe = front_end(table, cycles, level)
-    expected = ideal_code(vbe, delta_vbe, cycles)
+    return code, cycles, vbe, delta_vbe, ideal_code(vbe, delta_vbe, cycles)
+
+
+def main(folder):
+    level = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
+    code, cycles, vbe, delta_vbe, expected = measure(folder, level)
     print(f"vbe_mv = {vbe * 1e3:.4f}")
     print(f"dvbe_mv = {delta_vbe * 1e3:.4f}")
     print(f"ideal_code = {expected}")

@@ -30,17 +30,12 @@ def transistor_count(sim):
     """Code of the 128-cycle transistor conversion, and the ideal code of its own front end."""
     sim.run("convert_128", "costherm 128-cycle conversion", transistor_deck(sim, sim.folder))
     try:
-        code, cycles = conversion.read_code(sim.path("code.txt"))
-        names = {"time": "time", "ve1": "v(xtop.ve1)", "ve8": "v(xtop.ve8)",
-                 "p1e": "v(xtop.p1e)", "p2e": "v(xtop.p2e)", "run": "v(run)"}
-        columns = conversion.read_table(sim.path("frontend.txt"), list(names.values()))
-        table = {key: columns[name] for key, name in names.items()}
-        vbe, delta_vbe = conversion.front_end(table, cycles, sim.vdd / 2)
+        code, cycles, _, _, ideal = conversion.measure(sim.folder, sim.vdd / 2)
     except conversion.MeasurementError as error:
         raise SimulationError(f"transistor conversion: {error}") from None
     if cycles != CYCLES:
         raise SimulationError(f"the transistor conversion ran {cycles} cycles, expected {CYCLES}")
-    return code, conversion.ideal_code(vbe, delta_vbe, cycles)
+    return code, ideal
 
 
 def model_count(parameters, supply, temperature):

@@ -2,6 +2,8 @@ import argparse
 import os
 import sys
 
+from sizing.sweep import library_path
+
 from . import bench, blocks, corner
 from .spice import ROOT, SimulationError, Simulator, conversion
 
@@ -10,14 +12,9 @@ CELLS = ["bias", "frontend", "vcm", "opamp", "sampler", "comparator", "clockgen"
 LENGTHS = (128, 256, 1024, 4096)
 
 
-def kit_library():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return os.path.join(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-
-
 def typical_header():
     """The kit's tt section as plain includes, at 25 C and 1.8 V with mismatch off."""
-    path = kit_library()
+    path = library_path()
     if not os.path.isfile(path):
         raise SimulationError(f"no kit library {path}")
     lines = []
