@@ -57,8 +57,10 @@ First round
      - medium
      - 4096-cycle trim mode for the two trim codes, half a count added to
        readings, budget restated
-     - trim_error row (model, not built yet and pending); the 4096 mode is
-       in rtl/sequencer.sv
+     - trim_error and trim_error_stretch rows (model bench, 0.815 C worst
+       in the clean-clone CI run of commit 7dbe1e9); the 4096 mode is in
+       rtl/sequencer.sv and its full count in tests/logic/sequencer_tb.sv.
+       The half count was dropped later (last table)
    * - ff_hot, en low: a start-up injector that stays on into the
        power-down clamps draws 0.3 to 50 µA
      - high
@@ -112,10 +114,12 @@ Second reading
        emitter current moves VBE by 2.6 mV, about one count, which trim
        can't remove
      - medium
-     - The model will trim at 1.8 V and read from front-end runs at 1.62,
+     - The model trims at 1.8 V and reads from front-end runs at 1.62,
        1.8 and 1.98 V, reporting the worst error, with a budget for the
        reference's supply sensitivity
-     - Not built yet: the model is on the pending list with this rule
+     - trim_error row (model bench, every corner). The worst error lies at
+       1.62 V at every corner, 0.815 C at tt and ff_hot and 0.753 C at
+       ss_cold, in the clean-clone CI run of commit 7dbe1e9
    * - After a conversion, clk keeps running while en is low: a clock
        generator without en keeps its phases and drivers switching, about
        2.8 µA on VDDD, and a power-down figure of VDDA alone misses it
@@ -180,5 +184,8 @@ The first cut read and run
      - medium
      - Trim codes and readings are converted by the same rule with no half
        count added
-     - Not built yet: the model is on the pending list with this rule
+     - trim_error and trim_error_stretch rows (model bench), and
+       tests/test_model.py, where an ideal modulator at an exact rational
+       mu gives its known count and trim of a linear sensor gives zero
+       error
 
