@@ -33,9 +33,9 @@ flow:
 
 # OP-AMP LAYOUT
 # Magic draws the cell from the kit's generators. The GDS stays under build/ and is never committed.
-layout: build/layout/opamp.gds
+layout: build/layout/costherm_opamp.gds
 
-build/layout/opamp.gds: layout/opamp.tcl
+build/layout/costherm_opamp.gds: layout/opamp.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
 # Rewrites the committed doc/opamp_layout.png

@@ -31,7 +31,7 @@ xcfe ve 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * BLOCKS
 xbias vdda 0 en vbp ibias bias
 xvcm vdda 0 en vcm vcmc vcm
-xopamp vdda 0 en vcm sum out ibias opamp
+xopamp vdda 0 en vcm sum out ibias costherm_opamp
 xsampler 0 ve ve vcm sum out d1 d1b d8 d8b v1 v1b v0 v0b p1e p1eb p2e p2eb rst sw swb sampler
 xcomparator vdda 0 en vbp cclk out vcmc sw swb q comparator
 xclockgen vddd 0 clk en run chop bs_forced int_rst d1 d1b d8 d8b v1 v1b v0 v0b p1e p1eb p2e p2eb rst sw swb cclk bs clockgen

@@ -10,7 +10,7 @@ ibias ibias 0 1u
 * OPEN LOOP
 * The 1 GOhm feedback closes the loop at DC only, so inn follows out there and carries the AC
 * stimulus above a fraction of a hertz.
-xdut vdda 0 en inp inn out ibias opamp
+xdut vdda 0 en inp inn out ibias costherm_opamp
 rfb out inn 1g
 cac inn stim 1
 vstim stim 0 dc 0 ac 1
@@ -49,7 +49,7 @@ vdd2 vdda2 0 {vdd}
 ibias2 ibias2 0 1u
 vcmx cmx 0 {vcm}
 vout2 out2 0 {vcm}
-xdut2 vdda2 0 en cmx cmx out2 ibias2 opamp
+xdut2 vdda2 0 en cmx cmx out2 ibias2 costherm_opamp
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ xfrontend vdda vssa vbp ve1 ve8 frontend
 xvcm vdda vssa en vcm vcmc vcm
 
 * INTEGRATOR
-xopamp vdda vssa en vcm sum out ibias opamp
+xopamp vdda vssa en vcm sum out ibias costherm_opamp
 xsampler vssa ve1 ve8 vcm sum out d1 d1b d8 d8b v1 v1b v0 v0b p1e p1eb p2e p2eb rst sw swb sampler
 
 * QUANTIZER

@@ -1,4 +1,4 @@
-.subckt opamp vdda vssa en inp inn out ibias
+.subckt costherm_opamp vdda vssa en inp inn out ibias
 * Sizes from opamp.sizing.toml. Every transistor is built from nf=1 units of 3 to 5 um, because the
 * kit bins its models on the total width of an nf device and the sizing fits are made on 4 um units.
 * The input pair is the exception, in units of half the sized width for its common centroid.
@@ -54,4 +54,4 @@ xmninv enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 xmoffb ibias en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, no current to switch
 xmoffo o1 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small load on o1
 xmoffq out enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1 $ minimum, small junction on out
-.ends opamp
+.ends costherm_opamp

@@ -28,7 +28,7 @@ vdd vdda 0 1.8
 ven en 0 1.8
 vinp inp 0 0.45
 ibias ibias 0 1u
-xdut vdda 0 en inp inn out ibias opamp
+xdut vdda 0 en inp inn out ibias costherm_opamp
 rfb out inn 1g
 cac inn stim 1
 vstim stim 0 dc 0 ac 1

@@ -1,5 +1,5 @@
 drc off
-load opamp -silent
+load costherm_opamp -silent
 
 # PAINT HELPERS
 proc um {value} {format %.3fum $value}
@@ -19,7 +19,7 @@ proc place {name generator params x y {turn 0}} {
         load $name -silent
         box values 0 0 0 0
         sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
-        load opamp -silent
+        load costherm_opamp -silent
     }
     at $x $y
     getcell $name $turn child 0 0
@@ -88,7 +88,7 @@ set kinds {
 
 proc unit {kind x y face xoff gate drain source gatebus padbus} {
     lassign [dict get $::kinds $kind] device w l contact
-    place opamp_$kind sky130_fd_pr__$device [dict create w $w l $l nf 1 guard 0 viagate 0] $x $y
+    place costherm_opamp_$kind sky130_fd_pr__$device [dict create w $w l $l nf 1 guard 0 viagate 0] $x $y
 
     set s [expr {$face eq "up" ? 1 : -1}]
     set side [expr {$l / 2.0 + 0.145}]
@@ -192,8 +192,8 @@ foreach x {-16.3 11.0} {via1 vssa $x -3.8}
 # COMPENSATION
 # Rz lies under the second stage with its o1 end below the o1 trunk and its
 # cz end next to Cc, whose top plate (c0) is reached in metal4.
-place opamp_cc sky130_fd_pr__cap_mim_m3_1 {w 9.8 l 9.8} 23.0 0
-place opamp_rz sky130_fd_pr__res_high_po_0p35 {w 0.35 l 31.3 viagl 100 viagr 100} 18.15 -7.2 90
+place costherm_opamp_cc sky130_fd_pr__cap_mim_m3_1 {w 9.8 l 9.8} 23.0 0
+place costherm_opamp_rz sky130_fd_pr__res_high_po_0p35 {w 0.35 l 31.3 viagl 100 viagr 100} 18.15 -7.2 90
 via1 o1 1.5 -7.2
 via1 vssa 9.0 -6.46
 link vssa 9.0 -6.46
@@ -244,5 +244,5 @@ foreach {name layer x y} {
 
 select top cell
 file mkdir build/layout
-gds write build/layout/opamp.gds
+gds write build/layout/costherm_opamp.gds
 quit -noprompt

@@ -3,7 +3,7 @@ import sys
 
 import klayout.lay as lay
 
-GDS = os.path.join("build", "layout", "opamp.gds")
+GDS = os.path.join("build", "layout", "costherm_opamp.gds")
 PNG = os.path.join("doc", "opamp_layout.png")
 
 # LAYERS

@@ -201,7 +201,7 @@ def opamp_gain(sim, name="opamp_gain"):
     lines = ["vdda vdda 0 {vdd}", "ven en 0 {vdd}",
              "xbias vdda 0 en vbp ibias bias",
              "xvcm vdda 0 en vcm vcmc vcm",
-             "xopamp vdda 0 en vcm inn out ibias opamp",
+             "xopamp vdda 0 en vcm inn out ibias costherm_opamp",
              "rfb out inn 1g", "cac inn stim 1", "vstim stim 0 dc 0 ac 1"]
     control = [".control", "set num_threads=1", "ac lin 1 0.01 0.01",
                "let gain = mag(v(out)/v(inn))", f"print gain > {name}.txt", ".endc"]
@@ -234,7 +234,7 @@ def switched_blocks(inputs, decision):
         "vddd vddd 0 {vdd}",
         "xbias vdda 0 en vbp ibias bias",
         "xvcm vdda 0 en vcm vcmc vcm",
-        "xopamp vdda 0 en vcm sum out ibias opamp",
+        "xopamp vdda 0 en vcm sum out ibias costherm_opamp",
         f"xsampler 0 {ve1} {ve8} vcm sum out {gates} sampler",
         f"xclockgen vddd 0 clk en run chop {decision} int_rst {gates} cclk bs clockgen",
         "cbs bs 0 10f",
@@ -323,7 +323,7 @@ def sampled_noise(sim, capacitors, name="noise"):
         "xvcm vdda 0 en vcm vcmc vcm",
         f"xsa 0 ve1_0 ve8_0 vcm suma outa {gates1} sampler",
         "rsuma suma vcm 1g", "routa outa vcm 1g",
-        "xopamp vdda 0 en vcm sumb outb ibias0 opamp",
+        "xopamp vdda 0 en vcm sumb outb ibias0 costherm_opamp",
         f"xsb 0 ve1_0 ve8_0 vcm sumb outb {gates2} sampler",
         "rfb outb sumb 1g",
         "vstim stim 0 dc 0 ac 1", "rstim stim 0 1k",

@@ -11,6 +11,7 @@ from . import opamp, response, sweep
 
 SIZING = os.path.join("circuits", "opamp.sizing.toml")
 SCHEMATIC = os.path.join("circuits", "opamp.spice")
+CELL = "costherm_opamp"
 
 
 class CheckError(Exception):
@@ -28,7 +29,7 @@ def deck_text(header_lines, netlist, vdd, data_path):
         f"ven en 0 {vdd}",
         f"vinp inp 0 {vcm}",
         "ibias ibias 0 1u",
-        "xdut vdda 0 en inp inn out ibias opamp",
+        "xdut vdda 0 en inp inn out ibias costherm_opamp",
         "rfb out inn 1g",
         "cac inn stim 1",
         "vstim stim 0 dc 0 ac 1",
@@ -136,9 +137,9 @@ def main():
         # The op-amp comes from its schematic even when the cell netlist holds a drawn one, so its
         # definition is cut out of the cell netlist and the rest is kept.
         with open(environment["SIGNOFF_NETLIST"]) as handle:
-            others, found = without_subcircuit(handle.read(), "opamp")
+            others, found = without_subcircuit(handle.read(), CELL)
         if not found:
-            raise CheckError(f"{environment['SIGNOFF_NETLIST']}: no opamp cell")
+            raise CheckError(f"{environment['SIGNOFF_NETLIST']}: no {CELL} cell")
         os.makedirs(environment["SIGNOFF_DIR"], exist_ok=True)
         others_path = os.path.join(environment["SIGNOFF_DIR"], "cells_without_opamp.spice")
         with open(others_path, "w") as handle:

@@ -124,7 +124,7 @@ def toml_text(design, predicted, summary):
 
 def netlist_text(design):
     """The op-amp as a subcircuit, typed out from a design (for the tool's own comparison runs)."""
-    lines = [".subckt opamp vdda vssa en inp inn out ibias"]
+    lines = [".subckt costherm_opamp vdda vssa en inp inn out ibias"]
     nodes = {"m1": "d1 inn tail tail", "m2": "o1 inp tail tail", "m3": "d1 d1 vssa vssa",
              "m4": "o1 d1 vssa vssa", "m5": "tail ibias vdda vdda", "m6": "out o1 vssa vssa",
              "m7": "out ibias vdda vdda", "m8": "ibias ibias vdda vdda"}
@@ -146,5 +146,5 @@ def netlist_text(design):
     lines.append("cibias ibias vssa 3f")
     lines.append("co1 o1 vssa 2f")
     lines.append("cout out vssa 5f")
-    lines.append(".ends opamp")
+    lines.append(".ends costherm_opamp")
     return "\n".join(lines) + "\n"

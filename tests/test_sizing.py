@@ -210,9 +210,9 @@ def test_opamp_model_dc_gain():
 
 def test_netlist_loses_only_the_opamp():
     with open(case("netlist_cells.spice")) as handle:
-        text, found = check.without_subcircuit(handle.read(), "opamp")
+        text, found = check.without_subcircuit(handle.read(), "costherm_opamp")
     assert found
-    assert ".subckt opamp" not in text
+    assert ".subckt costherm_opamp" not in text
     assert "xm1" not in text
     assert ".subckt vcm" in text and ".subckt bias" in text and ".ends bias" in text
 
