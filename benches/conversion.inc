@@ -8,7 +8,8 @@ set num_threads=1
 * The sequencer's XSPICE devices make ngspice drop trtol from 7 to 1, which doubles the run time
 * so the analog default is restored.
 set xtrtol=7
-save v(run) v(done) v(xtop.ve1) v(xtop.ve8) v(xtop.p1e) v(xtop.p2e) i(vdda) i(vddd)
+save v(run) v(done) v(xtop.ve1) v(xtop.ve8) v(xtop.p1e) v(xtop.p2e) v(xtop.out) v(xtop.vcm)
++ i(vdda) i(vddd)
 + v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11)
 * Trapezoidal integration at the default step control. The comparator's StrongARM samples levels
 * that its preamplifier chain has already taken to the rails, and the comparator and the clock
@@ -37,8 +38,8 @@ meas tran digital_current avg i(vddd) from=$&run_start to=$&run_stop
 let power_uw = -(analog_current + digital_current) * supply * 1e6
 echo "power_uw = $&power_uw"
 
-* FRONT END AT THE SAMPLING INSTANTS
+* FRONT END AND INTEGRATOR AT THE SAMPLING INSTANTS
 set wr_singlescale
 set wr_vecnames
-wrdata frontend.txt v(xtop.ve1) v(xtop.ve8) v(xtop.p1e) v(xtop.p2e) v(run)
+wrdata frontend.txt v(xtop.ve1) v(xtop.ve8) v(xtop.p1e) v(xtop.p2e) v(run) v(xtop.out) v(xtop.vcm)
 .endc

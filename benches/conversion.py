@@ -1,5 +1,6 @@
 import os
 import sys
+from collections import namedtuple
 
 import numpy as np
 
@@ -101,6 +102,17 @@ def sampled(table, name, instants):
     return np.interp(instants - SAMPLE_LEAD, table["time"], table[name])
 
 
+def output_swing(table, cycles, level):
+    """Lowest and highest integrator output against vcm, as held through each comparison phase.
+
+    The output is read before p1e opens, where it holds what the last transfer left. The end of the
+    last transfer phase is not used, because en falls there and the op-amp is already powering down.
+    """
+    first, _ = conversion_instants(table, cycles, level)
+    settled = sampled(table, "out", first) - sampled(table, "vcm", first)
+    return settled.min(), settled.max()
+
+
 def front_end(table, cycles, level):
     """VBE and delta-VBE averaged over the instants just before the sampling switches open."""
     first, second = conversion_instants(table, cycles, level)
@@ -132,24 +144,30 @@ def ideal_code(vbe, delta_vbe, cycles, alpha=ALPHA):
 
 # BENCH
 
+Conversion = namedtuple("Conversion", "code cycles vbe delta_vbe ideal out_low out_high")
+
+
 def measure(folder, level):
-    """Code, cycles, sampled VBE and delta-VBE, and ideal code of a conversion deck's run."""
+    """Code, front end, ideal code and settled output swing of a conversion deck's run."""
     code, cycles = read_code(os.path.join(folder, "code.txt"))
-    names = {"time": "time", "ve1": "v(xtop.ve1)", "ve8": "v(xtop.ve8)",
-             "p1e": "v(xtop.p1e)", "p2e": "v(xtop.p2e)", "run": "v(run)"}
+    names = {"time": "time", "ve1": "v(xtop.ve1)", "ve8": "v(xtop.ve8)", "p1e": "v(xtop.p1e)",
+             "p2e": "v(xtop.p2e)", "run": "v(run)", "out": "v(xtop.out)", "vcm": "v(xtop.vcm)"}
     columns = read_table(os.path.join(folder, "frontend.txt"), list(names.values()))
     table = {key: columns[name] for key, name in names.items()}
     vbe, delta_vbe = front_end(table, cycles, level)
-    return code, cycles, vbe, delta_vbe, ideal_code(vbe, delta_vbe, cycles)
+    out_low, out_high = output_swing(table, cycles, level)
+    return Conversion(code, cycles, vbe, delta_vbe, ideal_code(vbe, delta_vbe, cycles), out_low, out_high)
 
 
 def main(folder):
     level = float(os.environ.get("SIGNOFF_VDD", "1.8")) / 2
-    code, cycles, vbe, delta_vbe, expected = measure(folder, level)
-    print(f"vbe_mv = {vbe * 1e3:.4f}")
-    print(f"dvbe_mv = {delta_vbe * 1e3:.4f}")
-    print(f"ideal_code = {expected}")
-    print(f"code_error = {abs(code - expected)}")
+    run = measure(folder, level)
+    print(f"vbe_mv = {run.vbe * 1e3:.4f}")
+    print(f"dvbe_mv = {run.delta_vbe * 1e3:.4f}")
+    print(f"ideal_code = {run.ideal}")
+    print(f"code_error = {abs(run.code - run.ideal)}")
+    print(f"out_low_mv = {run.out_low * 1e3:.2f}")
+    print(f"out_high_mv = {run.out_high * 1e3:.2f}")
 
 
 if __name__ == "__main__":

@@ -9,9 +9,11 @@ ibias ibias 0 1u
 
 * OPEN LOOP
 * The 1 GOhm feedback closes the loop at DC only, so inn follows out there and carries the AC
-* stimulus above a fraction of a hertz.
+* stimulus above a fraction of a hertz. vshift in the feedback path sets the DC output to
+* vcm + vshift, which moves the output over the integrator's settled swing.
 xdut vdda 0 en inp inn out ibias costherm_opamp
-rfb out inn 1g
+vshift out fb 0
+rfb fb inn 1g
 cac inn stim 1
 vstim stim 0 dc 0 ac 1
 
@@ -59,26 +61,56 @@ let idd = -vdd#branch
 let idd_ua = idd*1e6
 echo "idd_ua = $&idd_ua"
 
-ac dec 40 0.01 1g
-let h = -v(out)/v(inn)
-let hdb = db(h)
-let hph = 180/pi*cph(h)
-meas ac dc_db find hdb at=0.01
-let gain_db = dc_db
-let a0 = 10^(gain_db/20)
-let hdb3 = gain_db - 3.0103
-meas ac corner when hdb=hdb3 fall=1
-meas ac unity when hdb=0 fall=1
-meas ac phase_unity find hph when hdb=0 fall=1
-let f3db_hz = corner
-let fu_hz = unity
-let pm_deg = 180 + phase_unity
-let gbw_hz = a0*f3db_hz
-echo "gain_db = $&gain_db"
-echo "f3db_hz = $&f3db_hz"
-echo "gbw_hz = $&gbw_hz"
-echo "fu_hz = $&fu_hz"
-echo "pm_deg = $&pm_deg"
+* OUTPUT SWING
+* In the 128-cycle conversions the integrator's output holds between vcm - 0.137 V (ss_cold) and
+* vcm + 0.144 V (ff_hot) after its transfers, so the sweep runs from vcm - 0.14 V to vcm + 0.15 V.
+* Gain and phase margin are the least over it. The second stage has the least headroom at the bottom.
+* Each ac run makes a new plot, so the results are kept in control variables.
+set gain_db = 1000
+set pm_deg = 1000
+foreach level -0.14 -0.12 -0.1 -0.075 -0.05 -0.025 0 0.025 0.05 0.075 0.1 0.125 0.15
+  alter vshift dc = $level
+  ac dec 40 0.01 1g
+  let h = -v(out)/v(inn)
+  let hdb = db(h)
+  let hph = 180/pi*cph(h)
+  let level_db = hdb[0]
+  meas ac unity when hdb=0 fall=1
+  meas ac phase_unity find hph when hdb=0 fall=1
+  let level_pm = 180 + phase_unity
+  if level_db lt $gain_db
+    set gain_db = $&level_db
+  end
+  if level_pm lt $pm_deg
+    set pm_deg = $&level_pm
+  end
+  if $level eq 0
+    let hdb3 = level_db - 3.0103
+    meas ac corner when hdb=hdb3 fall=1
+    let gbw = 10^(level_db/20)*corner
+    set vcm_gain_db = $&level_db
+    set vcm_pm_deg = $&level_pm
+    set f3db_hz = $&corner
+    set fu_hz = $&unity
+    set gbw_hz = $&gbw
+  end
+  if $level eq -0.14
+    set low_gain_db = $&level_db
+  end
+  if $level eq 0.15
+    set high_gain_db = $&level_db
+  end
+end
+echo "gain_db = $gain_db"
+echo "pm_deg = $pm_deg"
+echo "vcm_gain_db = $vcm_gain_db"
+echo "low_gain_db = $low_gain_db"
+echo "high_gain_db = $high_gain_db"
+echo "vcm_pm_deg = $vcm_pm_deg"
+echo "f3db_hz = $f3db_hz"
+echo "gbw_hz = $gbw_hz"
+echo "fu_hz = $fu_hz"
+alter vshift dc = 0
 
 * The sweep ends 0.3 V above vdd, so the pair is off there even with ff_hot leakage.
 op

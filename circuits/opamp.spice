@@ -20,17 +20,18 @@ xm7g out ibias vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58
 xm7h out ibias vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
 
 * INPUT PAIR
-* Body on the tail (own n-well), so |VGS| has no body effect at the top of the input range. The
-* length is held down by the pair's drain-gate transcapacitance, whose right-half-plane zero at
-* gm/Cdg must stay eight times above the unity-gain frequency.
-xm1a d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1 $ weak inversion at 0.25 uA a unit, lvt for common-mode room at ss_cold
-xm1b d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1 $ four units of half the sized width a side, ABBA over BAAB in the layout
-xm1c d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
-xm1d d1 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
-xm2a o1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1 $ matched to xm1, common centroid with it
-xm2b o1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
-xm2c o1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
-xm2d o1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
+* Body on vdda. Its body effect lifts |VGS| by about 0.15 V fast, hot and at 1.62 V, which the
+* pair needs as VSD there, and costs only 40 mV of input range at ss_cold. The length is held down
+* by the pair's drain-gate transcapacitance, whose right-half-plane zero at gm/Cdg must stay eight
+* times above the unity-gain frequency.
+xm1a d1 inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1 $ weak inversion at 0.25 uA a unit, lvt for common-mode room at ss_cold
+xm1b d1 inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1 $ four units of half the sized width a side, ABBA over BAAB in the layout
+xm1c d1 inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
+xm1d d1 inn tail vdda sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
+xm2a o1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1 $ matched to xm1, common centroid with it
+xm2b o1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
+xm2c o1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
+xm2d o1 inp tail vdda sky130_fd_pr__pfet_01v8_lvt w=2.475 l=3 ad=0.71775 as=0.71775 pd=5.53 ps=5.53 nf=1
 
 * MIRROR LOAD
 xm3 d1 d1 vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ one unit at 1 uA, L=1.5 trades gds against the mirror pole

@@ -30,12 +30,12 @@ def transistor_count(sim):
     """Code of the 128-cycle transistor conversion, and the ideal code of its own front end."""
     sim.run("convert_128", "costherm 128-cycle conversion", transistor_deck(sim, sim.folder))
     try:
-        code, cycles, _, _, ideal = conversion.measure(sim.folder, sim.vdd / 2)
+        run = conversion.measure(sim.folder, sim.vdd / 2)
     except conversion.MeasurementError as error:
         raise SimulationError(f"transistor conversion: {error}") from None
-    if cycles != CYCLES:
-        raise SimulationError(f"the transistor conversion ran {cycles} cycles, expected {CYCLES}")
-    return code, ideal
+    if run.cycles != CYCLES:
+        raise SimulationError(f"the transistor conversion ran {run.cycles} cycles, expected {CYCLES}")
+    return run.code, run.ideal
 
 
 def model_count(parameters, supply, temperature):

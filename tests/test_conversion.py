@@ -81,6 +81,43 @@ def test_run_that_never_starts_fails():
         conversion.front_end(table, CYCLES, LEVEL)
 
 
+# SETTLED OUTPUT SWING
+
+def stepping_output(levels, vcm=0.45):
+    """An integrator output that steps to a new level in each transfer phase and rings after it."""
+    table = kicked_front_end()
+    time = table["time"]
+    cycle = np.floor((time - 515e-9) / PERIOD).astype(int) - 1
+    settled = np.array(levels)[np.clip(cycle, 0, len(levels) - 1)]
+    since_transfer = np.mod(time - 515e-9, PERIOD)
+    ring = np.where(cycle >= 0, 0.2 * np.exp(-since_transfer / 3e-9), 0.0)
+    table["out"] = vcm + settled + ring
+    table["vcm"] = np.full_like(time, vcm)
+    return table
+
+
+def test_swing_reads_the_settled_levels():
+    levels = [0.03, -0.12, 0.08, -0.05] * 4
+    low, high = conversion.output_swing(stepping_output(levels), CYCLES, LEVEL)
+    assert low == pytest.approx(-0.12, abs=1e-4)
+    assert high == pytest.approx(0.08, abs=1e-4)
+
+
+def test_swing_keeps_its_sign_and_scale():
+    levels = [0.05, -0.13, 0.11, -0.02] * 4
+    low, high = conversion.output_swing(stepping_output([-level for level in levels]), CYCLES, LEVEL)
+    assert low == pytest.approx(-0.11, abs=1e-4)
+    assert high == pytest.approx(0.13, abs=1e-4)
+    low, high = conversion.output_swing(stepping_output([2 * level for level in levels]), CYCLES, LEVEL)
+    assert (low, high) == (pytest.approx(-0.26, abs=1e-4), pytest.approx(0.22, abs=1e-4))
+
+
+def test_swing_is_taken_against_vcm():
+    levels = [0.05, -0.1] * 8
+    low, high = conversion.output_swing(stepping_output(levels, vcm=0.405), CYCLES, LEVEL)
+    assert (low, high) == (pytest.approx(-0.1, abs=1e-4), pytest.approx(0.05, abs=1e-4))
+
+
 # IDEAL MODULATOR
 
 def test_half_scale_alternates():
