@@ -82,16 +82,25 @@ def simulate_typical(netlist, folder):
     return run(lambda data: deck_text(header, netlist, opamp.VDD, data), folder)
 
 
-def predicted_figures(path=SIZING):
+def predicted_figures(corner, process, vdd, temperature, path=SIZING):
+    """Predicted gain (dB) and GBW (Hz) at a corner, which must be the one simulated."""
     try:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CheckError(f"{path}: can't read the sizing result ({error})") from None
     try:
-        return float(table["predicted"]["gain_db"]), float(table["predicted"]["gbw_hz"])
+        predicted = table["predicted"][corner]
+        gain_db, gbw_hz = float(predicted["gain_db"]), float(predicted["gbw_hz"])
+        predicted_process = str(predicted["process"])
+        predicted_vdd, predicted_temperature = float(predicted["vdd"]), float(predicted["temp_c"])
     except (KeyError, TypeError, ValueError):
-        raise CheckError(f"{path}: no [predicted] gain_db and gbw_hz") from None
+        raise CheckError(f"{path}: no [predicted.{corner}] with gain_db, gbw_hz, process, vdd and temp_c") from None
+    if (predicted_process != process or abs(predicted_vdd - vdd) > 1e-6
+            or abs(predicted_temperature - temperature) > 1e-6):
+        raise CheckError(f"{path}: {corner} is predicted at {predicted_process}, {predicted_vdd:g} V, "
+                         f"{predicted_temperature:g} C and simulated at {process}, {vdd:g} V, {temperature:g} C")
+    return gain_db, gbw_hz
 
 
 def without_subcircuit(text, name):
@@ -122,7 +131,8 @@ def errors(measured, predicted_gain_db, predicted_gbw_hz):
 def main():
     try:
         environment = {}
-        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_PROCESS",
+                     "SIGNOFF_VDD", "SIGNOFF_TEMP"):
             if not os.environ.get(name):
                 raise CheckError(f"{name} is not set")
             environment[name] = os.environ[name]
@@ -132,7 +142,8 @@ def main():
         if not os.path.isfile(SCHEMATIC):
             raise CheckError(f"no schematic {SCHEMATIC}")
         vdd = float(environment["SIGNOFF_VDD"])
-        gain_db, gbw_hz = predicted_figures()
+        gain_db, gbw_hz = predicted_figures(environment["SIGNOFF_CORNER"], environment["SIGNOFF_PROCESS"], vdd,
+                                            float(environment["SIGNOFF_TEMP"]))
 
         # The op-amp comes from its schematic even when the cell netlist holds a drawn one, so its
         # definition is cut out of the cell netlist and the rest is kept.

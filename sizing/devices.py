@@ -7,11 +7,12 @@ from .table import read_table
 
 # FIT DOMAINS
 # Each device is fitted only where the op-amp can use it. A wider box costs accuracy, because
-# log gds/ID flattens (turns concave) in deep weak inversion and at the edge of saturation.
+# log gds/ID flattens (turns concave) in deep weak inversion and at the edge of saturation. The
+# NMOS box reaches 0.25 V for the second stage at the bottom of the output swing at 1.62 V.
 DOMAINS = {
     "pfet_01v8_lvt": {"density": (2e-8, 4e-7), "vds": (0.2, 0.7)},
     "pfet_01v8": {"density": (5e-8, 1e-6), "vds": (0.3, 1.6)},
-    "nfet_01v8": {"density": (1e-7, 2e-6), "vds": (0.3, 0.8)},
+    "nfet_01v8": {"density": (1e-7, 2e-6), "vds": (0.25, 0.8)},
 }
 LENGTHS_UM = (1.0, 1.5, 2.0, 3.0, 4.0)
 SATURATION_MARGIN = 0.1  # V above VDSAT
@@ -54,11 +55,10 @@ def load(path):
 
 
 def dataset(table, domain, length):
-    """Points of one length in the fit domain: saturation, a grid of VDS, densities in range."""
+    """Points of one length in the fit domain: saturation, densities in range."""
     density = table["id"] / table["w_um"]
     vds = table["vds"]
-    on_grid = np.isclose(np.round(vds * 10.0), vds * 10.0, atol=1e-6)
-    keep = (np.isclose(table["l_um"], length) & on_grid
+    keep = (np.isclose(table["l_um"], length)
             & (density >= domain["density"][0]) & (density <= domain["density"][1])
             & (vds >= domain["vds"][0] - 1e-9) & (vds <= domain["vds"][1] + 1e-9)
             & (vds >= table["vdsat"] + SATURATION_MARGIN) & (table["gm"] > 0) & (table["gds"] > 0))
@@ -84,12 +84,12 @@ def capacitance(table, keep):
     }
 
 
-def build(name, path, monomial=False):
+def build(name, path, monomial=False, lengths=LENGTHS_UM):
     meta, table = load(path)
     domain = DOMAINS[name]
     functions = {}
     capacitances = {}
-    for length in LENGTHS_UM:
+    for length in lengths:
         points, values, keep = dataset(table, domain, length)
         if len(points) < 40:
             raise fit.FitError(f"{path}: only {len(points)} sweep points at L = {length} um in the fit domain")

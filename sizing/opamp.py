@@ -1,93 +1,73 @@
-"""The two-stage Miller op-amp as a geometric program, and its predicted response."""
+"""The two-stage Miller op-amp as a geometric program, and its predicted response at each corner."""
 
 import itertools
 import math
 
 import numpy as np
 
-from . import response
+from . import kit, response
 from .program import Posynomial, Program
 
 # OPERATING CONDITIONS
-VDD = 1.8
+VDD = kit.CORNERS["tt"]["vdd"]
 VCM = 0.25 * VDD
-VDD_SLOW = 1.62
-VCM_SLOW = 0.25 * VDD_SLOW
+VDD_LOW = kit.CORNERS["ss_cold"]["vdd"]
+VCM_LOW = 0.25 * VDD_LOW
 IBIAS = 1e-6  # A, sunk from the bias diode M8
-SWING = 0.12  # V, integrator output about vcm
+# The 128-cycle conversions settle the integrator's output between vcm - 0.137 V and vcm + 0.144 V.
+SWING_DOWN = 0.14  # V, below vcm
+SWING_UP = 0.15  # V, above vcm
+OUT_LOW = VCM_LOW - SWING_DOWN  # V, lowest settled output at 1.62 V
 SATURATION = 0.1  # V, VDS above VDSAT kept on every device
 TAIL_MARGIN = 0.1  # V, tail VSD above VDSAT at the top of the common-mode range
 COMMON_MODE_RISE = 0.05  # V, input rise above vcm the tail must carry
+FAST = "ff_hot_1v62"  # corner of the second bias point: least pair VSD, most gds6
 
 # UNIT DEVICES
-# Every transistor is built from repeated nf=1 units between 3 and 5 um wide. The kit's models are
-# binned on the total width of an nf device, so only units near the 4 um of the sweep keep the fits
-# valid when widths scale with current.
+# Every transistor but the pair is built from repeated nf=1 units between 3 and 5 um wide. The kit's
+# models are binned on the total width of an nf device, so only units near the 4 um of the sweep keep
+# the fits valid when widths scale with current. The pair is four units a side for its common
+# centroid, each inside the lvt's 1 to 3 um bin where it is swept.
 UNIT_MIN = 3.0
 UNIT_MAX = 5.0
 BIAS_UNITS = 2  # M8 is two units, so the mirrors step in IBIAS/2
+MIRROR_UNITS = 2  # at least two units each for M3 and M4, drawn as a common centroid
+PAIR_UNITS = 4
+PAIR_UNIT_MIN = 2.0
+PAIR_UNIT_MAX = 2.95
 
 
-# KIT CAPACITORS AND RESISTORS (tt)
-def mim_capacitance(width, length):
-    """sky130_fd_pr__cap_mim_m3_1 at tt: area and perimeter terms, 25 nm edge bias."""
-    width, length = width - 0.025, length - 0.025
-    return 2.0e-15 * width * length + 0.19e-15 * 2.0 * (width + length)
-
-
-def mim_side(capacitance):
-    """Side of the square MIM capacitor with the given value."""
-    low, high = 1.0, 100.0
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        if mim_capacitance(middle, middle) < capacitance:
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
-
-
-def poly_resistance(width, length):
-    """sky130_fd_pr__res_high_po at tt: body plus one head, narrow-width correction."""
-    effective = width - 0.001 - 0.0672 * max(0.69 - width, 0.0)
-    return 317.3885 * (length + 0.247) / effective + 345.8312 / (effective + 0.1558)
-
-
-def poly_length(resistance, width=0.35):
-    effective = width - 0.001 - 0.0672 * max(0.69 - width, 0.0)
-    return (resistance - 345.8312 / (effective + 0.1558)) * effective / 317.3885 - 0.247
-
-
-UNIT_CAP = mim_capacitance(5.0, 5.0)
-
-
-def integrator_load():
+# INTEGRATOR LOAD
+def integrator_load(corner="tt"):
     """What out drives while the transfer phase closes the loop (F).
 
     Cint (6 Cu) in series with the 13 units on the summing node, the comparator input (a 2x2 MIM
     in the testbenches) and the Cint switch junctions (a 3x3 MIM), plus the wire load in the cell.
     """
-    series = 1.0 / (1.0 / (6 * UNIT_CAP) + 1.0 / (13 * UNIT_CAP))
-    return series + mim_capacitance(2.0, 2.0) + mim_capacitance(3.0, 3.0) + 5e-15
+    values = kit.passives(corner)
+    unit = kit.mim_capacitance(5.0, 5.0, values)
+    series = 1.0 / (1.0 / (6 * unit) + 1.0 / (13 * unit))
+    return series + kit.mim_capacitance(2.0, 2.0, values) + kit.mim_capacitance(3.0, 3.0, values) + 5e-15
 
 
 class Options:
-    def __init__(self, mode="gbw", current=7e-6, gbw=6e6, gain_db=76.0, pm_ratio=2.6, zero_ratio=2.5,
-                 pole_ratio=5.0, transit_ratio=8.0, pair_area=16.0, padded=True):
+    def __init__(self, mode="gbw", current=7e-6, gbw=6e6, gain_db=76.0, corner_gain_db=68.0, pm_ratio=2.0,
+                 zero_ratio=2.5, pole_ratio=3.0, transit_ratio=8.0, pair_area=16.0, padded=True):
         self.mode = mode  # "gbw": maximize GBW at fixed current, "current": minimize current at fixed GBW
         self.current = current  # A, whole op-amp with its bias diode
         self.gbw = gbw  # Hz
-        self.gain_db = gain_db  # tt target before the fit pad
+        self.gain_db = gain_db  # tt target at vcm before the fit pad
+        self.corner_gain_db = corner_gain_db  # target at ff_hot_1v62 and the bottom of the swing
         self.pm_ratio = pm_ratio  # second pole over the unity-gain frequency
         self.zero_ratio = zero_ratio  # Rz * gm6
         self.pole_ratio = pole_ratio  # Rz C1 pole over the unity-gain frequency
         self.transit_ratio = transit_ratio  # gm/Cdg of every signal device over the unity-gain frequency
         self.pair_area = pair_area  # um^2, each input device
-        self.padded = padded  # gain constraint padded by the fit errors (the monomial formulation has no pad)
+        self.padded = padded  # gain constraints padded by the fit errors (the monomial formulation has no pad)
 
 
 def gain_pad(models, lengths, options):
-    """Product of (1 + worst error) of the fits that build the DC gain."""
+    """Product of (1 + worst error) of the fits that build the DC gain at one corner."""
     if not options.padded:
         return 1.0
     pair, nmos, pmos = models["pfet_01v8_lvt"], models["nfet_01v8"], models["pfet_01v8"]
@@ -106,11 +86,23 @@ def monomial(function, inputs):
     return result
 
 
-def build(models, lengths, options, shift, fixed=None, start=None, alpha=None):
-    """The op-amp program at fixed channel lengths (pair, NMOS, PMOS mirror) in um."""
-    pair, nmos, pmos = models["pfet_01v8_lvt"], models["nfet_01v8"], models["pfet_01v8"]
+def condensed(constant, term, alpha):
+    """Monomial below constant + term (arithmetic-geometric mean with weights alpha, 1 - alpha)."""
+    return Posynomial.constant(constant / alpha) ** alpha * (term / (1.0 - alpha)) ** (1.0 - alpha)
+
+
+def build(library, lengths, options, shift, fixed=None, start=None, alpha=None):
+    """The op-amp program at fixed channel lengths (pair, NMOS, PMOS mirror) in um.
+
+    library holds the fitted devices of each corner; the program is sized at tt and bounded at
+    FAST, where the pair has the least VSD and the second stage the most gds.
+    """
+    typical, fast = library["tt"], library[FAST]
+    pair, nmos, pmos = typical["pfet_01v8_lvt"], typical["nfet_01v8"], typical["pfet_01v8"]
+    pair_fast, nmos_fast, pmos_fast = fast["pfet_01v8_lvt"], fast["nfet_01v8"], fast["pfet_01v8"]
     pair_length, n_length, p_length = lengths
     start = start or {}
+    alpha = alpha or {}
     program = Program()
 
     def variable(name, low, high):
@@ -119,12 +111,14 @@ def build(models, lengths, options, shift, fixed=None, start=None, alpha=None):
     # DESIGN VARIABLES
     i1 = variable("i1", 0.25e-6, 5e-6)  # each input device
     i7 = variable("i7", 0.5e-6, 10e-6)  # second stage
-    w1 = variable("w1", UNIT_MIN, 100.0)
-    w3 = variable("w3", UNIT_MIN, 50.0)
+    w1 = variable("w1", PAIR_UNITS * PAIR_UNIT_MIN, PAIR_UNITS * PAIR_UNIT_MAX)
+    w3 = variable("w3", MIRROR_UNITS * UNIT_MIN, 50.0)
     w8 = variable("w8", BIAS_UNITS * UNIT_MIN, BIAS_UNITS * UNIT_MAX)
     cc = variable("cc", 50e-15, 2e-12)
     vsd2 = variable("vsd2", *pair.domain["vds"])
     vds4 = variable("vds4", *nmos.domain["vds"])
+    vsd2_fast = variable("vsd2_fast", *pair_fast.domain["vds"])
+    vds4_fast = variable("vds4_fast", *nmos_fast.domain["vds"])
     unity = variable("unity", 2 * math.pi * 1e5, 2 * math.pi * 1e8)
     w6 = w3 * i7 / i1
     w5 = w8 * 2 * i1 / IBIAS
@@ -144,7 +138,7 @@ def build(models, lengths, options, shift, fixed=None, start=None, alpha=None):
         vds = vds if isinstance(vds, Posynomial) else Posynomial.constant(vds)
         return program.fitted(name, model.functions[length][function], [density, vds], start.get(name))
 
-    # FITTED DEVICE FUNCTIONS
+    # FITTED DEVICE FUNCTIONS AT TT
     r1 = fitted("rgm1", pair, pair_length, "rgm", pair_density, vsd2)
     g2 = fitted("gds2", pair, pair_length, "gds", pair_density, vsd2)
     vgs1 = fitted("vgs1", pair, pair_length, "vgs", pair_density, vsd2)
@@ -162,6 +156,21 @@ def build(models, lengths, options, shift, fixed=None, start=None, alpha=None):
     vgs6_low = monomial(nmos.functions[n_length]["vgs_low"], [n_density, Posynomial.constant(VCM)])
     vgs1_low = monomial(pair.functions[pair_length]["vgs_low"], [pair_density, vsd2])
 
+    # FITTED DEVICE FUNCTIONS AT THE FAST POINT
+    # ff, 105 C, 1.62 V, with the output at the bottom of the swing
+    r1_fast = fitted("rgm1_fast", pair_fast, pair_length, "rgm", pair_density, vsd2_fast)
+    g2_fast = fitted("gds2_fast", pair_fast, pair_length, "gds", pair_density, vsd2_fast)
+    vdsat1_fast = fitted("vdsat1_fast", pair_fast, pair_length, "vdsat", pair_density, vsd2_fast)
+    g4_fast = fitted("gds4_fast", nmos_fast, n_length, "gds", n_density, vds4_fast)
+    vdsat4_fast = fitted("vdsat4_fast", nmos_fast, n_length, "vdsat", n_density, vds4_fast)
+    r6_fast = fitted("rgm6_fast", nmos_fast, n_length, "rgm", n_density, OUT_LOW)
+    g6_fast = fitted("gds6_fast", nmos_fast, n_length, "gds", n_density, OUT_LOW)
+    vgs6_fast = fitted("vgs6_fast", nmos_fast, n_length, "vgs", n_density, OUT_LOW)
+    vdsat6_fast = fitted("vdsat6_fast", nmos_fast, n_length, "vdsat", n_density, OUT_LOW)
+    g7_fast = fitted("gds7_fast", pmos_fast, p_length, "gds", p_density, VDD_LOW - OUT_LOW)
+    vgs6_fast_low = monomial(nmos_fast.functions[n_length]["vgs_low"], [n_density, Posynomial.constant(OUT_LOW)])
+    vgs1_fast_low = monomial(pair_fast.functions[pair_length]["vgs_low"], [pair_density, vsd2_fast])
+
     # CAPACITANCES (F)
     def gate(model, width, length):
         table = model.capacitance[length]
@@ -178,16 +187,20 @@ def build(models, lengths, options, shift, fixed=None, start=None, alpha=None):
     cd1 = 2 * gate(nmos, w3, n_length) + junction(nmos, w3, n_length) + junction(pair, w1, pair_length)
 
     # GAIN
-    pad = gain_pad(models, lengths, options)
+    # At tt with the output at vcm, and at the fast point with the output at the bottom of the swing.
+    pad = gain_pad(typical, lengths, options)
     target = 10.0 ** (options.gain_db / 20.0) * pad
     program.add("gain", target * r1 * (g2 + g4) * r6 * (g6 + g7))
+    pad_fast = gain_pad(fast, lengths, options)
+    target_fast = 10.0 ** (options.corner_gain_db / 20.0) * pad_fast
+    program.add("gain_fast", target_fast * r1_fast * (g2_fast + g4_fast) * r6_fast * (g6_fast + g7_fast))
 
     # GBW AS A0 * F-3DB
     # 1/GBW (rad/s) from the sum of open-circuit time constants, with 1/gm = rgm/I and gds = g*I.
     inverse_gbw = ((c1 + cc) * r1 * r6 * (g6 + g7) / i1
-                                 + (cl + cc) * r1 * r6 * (g2 + g4) / i7
-                                 + cc * r1 / i1
-                                 + cd1 * r3 / i1 * r1 * (g2 + g4) * r6 * (g6 + g7))
+                   + (cl + cc) * r1 * r6 * (g2 + g4) / i7
+                   + cc * r1 / i1
+                   + cd1 * r3 / i1 * r1 * (g2 + g4) * r6 * (g6 + g7))
     program.add("unity_below_gbw", unity * inverse_gbw)
 
     # PHASE MARGIN
@@ -201,20 +214,28 @@ def build(models, lengths, options, shift, fixed=None, start=None, alpha=None):
     program.add("mirror_transit", options.transit_ratio * unity * transfer(nmos, w3, n_length) * r3 / i1)
     program.add("second_transit", options.transit_ratio * unity * transfer(nmos, w6, n_length) * r6 / i7)
 
-    # HEADROOM
+    # HEADROOM AT TT AND SLOW-COLD
     # Tail at the top of the input range at slow-cold, where |VGS| of the pair is up by shift.
     program.add("tail_headroom", (vgs1 + shift + vdsat5 + TAIL_MARGIN + COMMON_MODE_RISE)
-                / (VDD_SLOW - VCM_SLOW))
-    # Pair VSD = vcm + |VGS1| - VGS4 becomes vsd2 + VGS6 <= vcm + |VGS1|, and the right side is
+                / (VDD_LOW - VCM_LOW))
+    # Pair VSD = vcm + |VGS1| - VGS6 becomes vsd2 + VGS6 <= vcm + |VGS1|, and the right side is
     # condensed to a monomial (arithmetic-geometric mean) around the last solution.
-    alpha = alpha if alpha is not None else 0.5
-    condensed = Posynomial.constant(VCM / alpha) ** alpha * (vgs1_low / (1.0 - alpha)) ** (1.0 - alpha)
-    program.add("pair_kvl", (vsd2 + vgs6) / condensed)
+    program.add("pair_kvl", (vsd2 + vgs6) / condensed(VCM, vgs1_low, alpha.get("pair_kvl", 0.5)))
     program.add("pair_saturation", (vdsat1 + SATURATION) / vsd2)
     program.add("mirror_kvl", vds4 / vgs6_low)
     program.add("mirror_saturation", (vdsat4 + SATURATION) / vds4)
-    program.add("output_low", (vdsat6 + SATURATION) / (VCM_SLOW - SWING))
-    program.add("output_high", (vdsat7 + SATURATION) / (VDD_SLOW - VCM_SLOW - SWING))
+    program.add("output_low", (vdsat6 + SATURATION) / OUT_LOW)
+    program.add("output_high", (vdsat7 + SATURATION) / (VDD_LOW - VCM_LOW - SWING_UP))
+
+    # HEADROOM AT THE FAST POINT
+    # The pair's |VGS| falls most at ff and 105 C, and at 1.62 V vcm is lowest, so its VSD is least
+    # there. M6 sits at the bottom of the swing, where its gds is largest.
+    program.add("pair_kvl_fast", (vsd2_fast + vgs6_fast)
+                / condensed(VCM_LOW, vgs1_fast_low, alpha.get("pair_kvl_fast", 0.5)))
+    program.add("pair_saturation_fast", (vdsat1_fast + SATURATION) / vsd2_fast)
+    program.add("mirror_kvl_fast", vds4_fast / vgs6_fast_low)
+    program.add("mirror_saturation_fast", (vdsat4_fast + SATURATION) / vds4_fast)
+    program.add("output_low_fast", (vdsat6_fast + SATURATION) / OUT_LOW)
 
     # SIZES
     for name, width in (("w5", w5), ("w6", w6), ("w7", w7)):
@@ -233,37 +254,40 @@ def build(models, lengths, options, shift, fixed=None, start=None, alpha=None):
 
     for name, value in (fixed or {}).items():
         program.fix(name, value)
-    return program, objective, {"vgs1_low": vgs1_low}
+    return program, objective, {"pair_kvl": (VCM, vgs1_low), "pair_kvl_fast": (VCM_LOW, vgs1_fast_low)}
 
 
-def solve(models, lengths, options, shift, fixed=None):
-    """Solve at fixed lengths, refining the condensed pair KVL twice."""
-    start = {"i1": 1e-6, "i7": 4e-6, "w1": 16.0, "w3": 4.0, "w8": 8.0, "cc": 300e-15,
-             "vsd2": 0.35, "vds4": 0.5, "unity": 2 * math.pi * 5e6}
-    alpha = 0.5
+def solve(library, lengths, options, shift, fixed=None):
+    """Solve at fixed lengths, refining the condensed KVL twice."""
+    start = {"i1": 1e-6, "i7": 4e-6, "w1": 10.0, "w3": 6.0, "w8": 8.0, "cc": 300e-15,
+             "vsd2": 0.35, "vds4": 0.5, "vsd2_fast": 0.3, "vds4_fast": 0.45, "unity": 2 * math.pi * 5e6}
+    alpha = {}
     result = None
     for _ in range(3):
-        program, objective, extra = build(models, lengths, options, shift, fixed, start, alpha)
+        program, objective, condensed_terms = build(library, lengths, options, shift, fixed, start, alpha)
         result = program.solve(objective)
         if result["x"] is None:
             break
         start = result["values"]
-        low = extra["vgs1_low"].value(result["x"])
-        alpha = VCM / (VCM + low)
+        for name, (constant, term) in condensed_terms.items():
+            value = term.value(result["x"])
+            alpha[name] = constant / (constant + value)
     result["lengths"] = lengths
-    result["pad"] = gain_pad(models, lengths, options)
+    result["pad"] = gain_pad(library["tt"], lengths, options)
+    result["pad_fast"] = gain_pad(library[FAST], lengths, options)
     return result
 
 
-def enumerate_lengths(models, options, shift_by_length, pair_lengths=None, n_lengths=None, p_lengths=None):
+def enumerate_lengths(library, options, shift_by_length, pair_lengths=None, n_lengths=None, p_lengths=None):
     """Every length combination on the sweep grid; the best feasible one wins."""
-    pair_lengths = pair_lengths or models["pfet_01v8_lvt"].lengths
-    n_lengths = n_lengths or models["nfet_01v8"].lengths
-    p_lengths = p_lengths or [length for length in models["pfet_01v8"].lengths if length >= 2.0]
+    typical = library["tt"]
+    pair_lengths = pair_lengths or typical["pfet_01v8_lvt"].lengths
+    n_lengths = n_lengths or typical["nfet_01v8"].lengths
+    p_lengths = p_lengths or [length for length in typical["pfet_01v8"].lengths if length >= 2.0]
     best = None
     tried = []
     for lengths in itertools.product(pair_lengths, n_lengths, p_lengths):
-        result = solve(models, lengths, options, shift_by_length[lengths[0]])
+        result = solve(library, lengths, options, shift_by_length[lengths[0]])
         tried.append((lengths, result["feasible"], result["objective"]))
         if result["feasible"] and (best is None or result["objective"] < best["objective"]):
             best = result
@@ -271,9 +295,13 @@ def enumerate_lengths(models, options, shift_by_length, pair_lengths=None, n_len
 
 
 # PREDICTION
-def operating_point(models, design):
-    """Small-signal point of a sized design from the fits, with its KVL solved by iteration."""
+def operating_point(models, design, corner="tt", out=None):
+    """Small-signal point of a sized design from one corner's fits, at an output level (vcm if None)."""
     pair, nmos, pmos = models["pfet_01v8_lvt"], models["nfet_01v8"], models["pfet_01v8"]
+    vdd = kit.CORNERS[corner]["vdd"]
+    vcm = 0.25 * vdd
+    out = vcm if out is None else out
+    values = kit.passives(corner)
     i1, i7 = design["i1"], design["i7"]
     pair_length, n_length, p_length = design["l1"], design["l3"], design["l8"]
     pair_density = i1 / design["w1"]
@@ -284,13 +312,16 @@ def operating_point(models, design):
         low, high = model.domain["vds"]
         return min(max(vds, low), high)
 
-    vgs6 = nmos.value("vgs", n_length, n_density, VCM)
+    # o1 rests where M6 carries i7 at the output level, and M2 sees the tail less o1
+    vgs6 = nmos.value("vgs", n_length, n_density, clamp(nmos, out))
     vds4 = clamp(nmos, vgs6)
     vsd2 = 0.4
     for _ in range(20):
         vgs1 = pair.value("vgs", pair_length, pair_density, vsd2)
-        vsd2 = clamp(pair, VCM + vgs1 - vgs6)
-    vsd5 = clamp(pmos, VDD - VCM - vgs1)
+        vsd2 = clamp(pair, vcm + vgs1 - vgs6)
+    vsd5 = clamp(pmos, vdd - vcm - vgs1)
+    vds6 = clamp(nmos, out)
+    vsd7 = clamp(pmos, vdd - out)
 
     nmos_cap = nmos.capacitance[n_length]
     pmos_cap = pmos.capacitance[p_length]
@@ -304,18 +335,18 @@ def operating_point(models, design):
         "gm3": i1 / nmos.value("rgm", n_length, n_density, vds4),
         "gds3": i1 * nmos.value("gds", n_length, n_density, vds4),
         "gds4": i1 * nmos.value("gds", n_length, n_density, vds4),
-        "gm6": i7 / nmos.value("rgm", n_length, n_density, VCM),
-        "gds6": i7 * nmos.value("gds", n_length, n_density, VCM),
-        "gds7": i7 * pmos.value("gds", p_length, p_density, VDD - VCM),
+        "gm6": i7 / nmos.value("rgm", n_length, n_density, vds6),
+        "gds6": i7 * nmos.value("gds", n_length, n_density, vds6),
+        "gds7": i7 * pmos.value("gds", p_length, p_density, vsd7),
         "cm1": pair_cap["transfer"] * design["w1"] * pair_length,
         "cm4": nmos_cap["transfer"] * design["w3"] * n_length,
         "cm6": nmos_cap["transfer"] * w6 * n_length,
-        "cc": design["cc"],
-        "rz": design["rz"],
+        "cc": kit.mim_capacitance(design["cc_side"], design["cc_side"], values),
+        "rz": kit.poly_resistance(0.35, design["rz_length"], values),
         "cgd6": nmos_cap["overlap"] * w6,
         "c1": nmos_cap["gate"] * w6 * n_length + 2 * nmos_cap["overlap"] * w6
         + nmos_cap["junction"] * design["w3"] + pair_cap["junction"] * design["w1"] + 2e-15,
-        "cl": integrator_load() + nmos_cap["junction"] * w6 + pmos_cap["junction"] * w7,
+        "cl": integrator_load(corner) + nmos_cap["junction"] * w6 + pmos_cap["junction"] * w7,
         "cd1": 2 * (nmos_cap["gate"] * design["w3"] * n_length + 2 * nmos_cap["overlap"] * design["w3"])
         + nmos_cap["junction"] * design["w3"] + pair_cap["junction"] * design["w1"],
         "cgate1": pair_cap["gate"] * design["w1"] * pair_length + 2 * pair_cap["overlap"] * design["w1"],
@@ -327,8 +358,15 @@ def operating_point(models, design):
 FREQUENCIES = np.logspace(-2, 9, 881)
 
 
-def predict(models, design):
-    point = operating_point(models, design)
-    figures = response.figures(FREQUENCIES, response.opamp_response(point, FREQUENCIES))
-    figures["point"] = point
+def predict(models, design, corner="tt"):
+    """Figures at vcm, and the least gain and phase margin over the settled output swing."""
+    vcm = 0.25 * kit.CORNERS[corner]["vdd"]
+    levels = {}
+    for name, out in (("low", vcm - SWING_DOWN), ("vcm", vcm), ("high", vcm + SWING_UP)):
+        point = operating_point(models, design, corner, out)
+        levels[name] = response.figures(FREQUENCIES, response.opamp_response(point, FREQUENCIES))
+        levels[name]["point"] = point
+    figures = dict(levels["vcm"])
+    figures["gain_swing_db"] = min(level["gain_db"] for level in levels.values())
+    figures["pm_swing_deg"] = min(level["pm_deg"] for level in levels.values())
     return figures

@@ -1,0 +1,194 @@
+"""Worst fit errors of the monomial and piecewise-linear device models, written to doc/sizing_fits.rst."""
+
+import os
+import subprocess
+import sys
+import textwrap
+import time
+
+import numpy as np
+
+from . import devices, fit, sweep
+from .table import SweepError
+
+DOCUMENT = os.path.join("doc", "sizing_fits.rst")
+LENGTHS_UM = (0.15, 0.25, 0.5, 1.0, 2.0, 4.0)
+NAMES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
+QUANTITIES = ("gm", "gds", "vdsat", "vgs")
+HEADINGS = {"gm": "gm", "gds": "gds", "vdsat": "VDSAT", "vgs": "\\|VGS\\|"}
+SHORTFALL = 0.01  # piecewise error above the monomial's that the page points out
+
+
+class AccuracyError(Exception):
+    pass
+
+
+def worst_errors(points, values):
+    """Worst relative error of each quantity for a monomial and for the tool's max-affine fit.
+
+    gm comes from the fit of log(ID/gm), so its error is that of the reciprocal.
+    """
+    result = {}
+    for quantity in QUANTITIES:
+        key = "rgm" if quantity == "gm" else quantity
+        monomial = fit.fit_monomial(points, values[key])
+        piecewise = fit.fit_max_affine(points, values[key], upper=key != "rgm")
+        sign = -1.0 if quantity == "gm" else 1.0
+        result[quantity] = tuple(
+            float(np.max(np.abs(np.exp(sign * (function(points) - values[key])) - 1.0)))
+            for function in (monomial, piecewise))
+    return result
+
+
+def measure(name, path, lengths=LENGTHS_UM):
+    """Rows (length, points, errors) of one device; errors is None where the kit has no model."""
+    _, table = devices.load(path)
+    rows = []
+    for length in lengths:
+        if length < sweep.MINIMUM_LENGTH_UM[name]:
+            rows.append((length, 0, None))
+            continue
+        points, values, _ = devices.dataset(table, devices.DOMAINS[name], length)
+        if len(points) < 40:
+            raise AccuracyError(f"{path}: only {len(points)} sweep points at L = {length} um in the fit domain")
+        rows.append((length, len(points), worst_errors(points, values)))
+    return rows
+
+
+def tree_state():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                              check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--", "sizing"], capture_output=True,
+                                text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        raise AccuracyError("git cannot name the commit") from None
+    where = f"commit {head} with uncommitted changes in sizing/" if status.strip() else f"commit {head}"
+    return f"{where}, on {time.strftime('%Y-%m-%d')}"
+
+
+def listed(values):
+    words = [f"{value:g}" for value in values]
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
+def percent(value):
+    return f"{100.0 * value:.1f} %"
+
+
+def render(results, state):
+    """The page from {device: rows}."""
+    tool_lengths = devices.LENGTHS_UM
+    worst = {}
+    by_length = {}
+    shortfalls = []
+    for name, rows in results.items():
+        for length, _, errors in rows:
+            if errors is None:
+                continue
+            for quantity, (monomial, piecewise) in errors.items():
+                for kind, value, used in (("monomial", monomial, True),
+                                          ("piecewise", piecewise, length >= min(tool_lengths))):
+                    if used and value > worst.get((kind, quantity), (0.0,))[0]:
+                        worst[(kind, quantity)] = (value, name, length)
+                if quantity == "gds":
+                    by_length[length] = max(by_length.get(length, 0.0), monomial)
+                if piecewise > monomial + SHORTFALL:
+                    shortfalls.append((piecewise - monomial, name, length, quantity, piecewise, monomial))
+
+    def where(kind, quantity):
+        value, name, length = worst[(kind, quantity)]
+        return f"{percent(value)} ({name} at L = {length:g} µm)"
+
+    shortest, longest = min(by_length), max(by_length)
+    summary = (f"The monomials miss gds by up to {where('monomial', 'gds')} and gm by up to "
+               f"{where('monomial', 'gm')}. Their worst gds error is {percent(by_length[shortest])} at "
+               f"L = {shortest:g} µm and {percent(by_length[longest])} at L = {longest:g} µm")
+    if by_length[longest] > by_length[shortest]:
+        summary += ", so they fail most at the long channels that an op-amp uses"
+    used = [length for length in sorted(by_length) if length >= min(tool_lengths)]
+    summary += (f". At L = {listed(used)} µm, lengths that the tool "
+                f"uses, the piecewise-linear fits stay within {where('piecewise', 'gds')} on gds, "
+                f"{where('piecewise', 'gm')} on gm, {where('piecewise', 'vdsat')} on VDSAT and "
+                f"{where('piecewise', 'vgs')} on \\|VGS\\|.")
+    lines = [f".. Generated by `make sizing-fits` (sizing/accuracy.py) on {state}. Do not edit by hand.",
+             "",
+             "Sizing fit accuracy",
+             "===================",
+             "",
+             f"This page was generated by ``make sizing-fits`` on {state}.",
+             "",
+             "The sizing tool models each device by fits of log gm, gds, VDSAT and \\|VGS\\| against log current "
+             "density and log VDS, one set per channel length. This page compares a single monomial "
+             "(a least-deviation plane in log space, as in the published formulation) with the tool's "
+             "piecewise-linear fits (a maximum of planes, upper bounds on gds, VDSAT and \\|VGS\\|) on the "
+             "same ngspice sweeps at tt, 25 C. Each error is the worst relative error over the device's fit "
+             "domain, in saturation with VDS at least 0.1 V above VDSAT.",
+             "",
+             summary]
+    if shortfalls:
+        _, name, length, quantity, piecewise, monomial = max(shortfalls)
+        places = sorted({length for _, _, length, _, _, _ in shortfalls})
+        lines += ["",
+                  "A one-sided bound cannot split its error about the data, so where a quantity is not convex "
+                  "in log space the piecewise-linear bound can miss by more than the two-sided monomial. This "
+                  f"happens at L = {listed(places)} µm, most for "
+                  f"{HEADINGS[quantity]} of {name} at L = {length:g} µm ({percent(piecewise)} against "
+                  f"{percent(monomial)})."]
+    lines = [line if line.startswith("..") else "\n".join(textwrap.wrap(line, 100, break_on_hyphens=False)) for line in lines]
+    lines += ["",
+              ".. list-table:: Fit domains",
+              "   :header-rows: 1",
+              "",
+              "   * - Device",
+              "     - Sweep width",
+              "     - Current density",
+              "     - VDS",
+              "     - Bulk"]
+    for name in results:
+        domain = devices.DOMAINS[name]
+        low, high = domain["density"]
+        bulk = ("n-well 1.35 V above the gate (vdda at 1.8 V, gate at vcm)"
+                if sweep.DEVICES[name]["body"] == "supply" else "on the source")
+        lines += [f"   * - {name}",
+                  f"     - {sweep.DEVICES[name]['width']:g} µm",
+                  f"     - {low * 1e6:g} to {high * 1e6:g} µA/µm",
+                  f"     - {domain['vds'][0]:g} to {domain['vds'][1]:g} V",
+                  f"     - {bulk}"]
+    lines += ["",
+              ".. list-table:: Worst relative error, monomial and piecewise linear",
+              "   :header-rows: 1",
+              "",
+              "   * - Device",
+              "     - L (µm)",
+              "     - Points"]
+    for quantity in QUANTITIES:
+        lines += [f"     - {HEADINGS[quantity]} monomial", f"     - {HEADINGS[quantity]} piecewise"]
+    for name, rows in results.items():
+        for length, count, errors in rows:
+            lines += [f"   * - {name}", f"     - {length:g}"]
+            if errors is None:
+                note = f"no model below L = {sweep.MINIMUM_LENGTH_UM[name]:g} µm"
+                lines += [f"     - {note}"] + ["     - "] * (2 * len(QUANTITIES))
+                continue
+            lines.append(f"     - {count}")
+            for quantity in QUANTITIES:
+                lines += [f"     - {percent(value)}" for value in errors[quantity]]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        results = {name: measure(name, sweep.sweep(name, "tt")) for name in NAMES}
+        text = render(results, tree_state())
+    except (SweepError, fit.FitError, AccuracyError, RuntimeError) as error:
+        print(f"sizing-fits: {error}", file=sys.stderr)
+        return 1
+    with open(DOCUMENT, "w") as handle:
+        handle.write(text)
+    print(f"written {DOCUMENT}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
