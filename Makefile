@@ -31,16 +31,25 @@ logic-sim:
 flow:
 	flow/run.sh build/flow
 
-# OP-AMP LAYOUT
-# Magic draws the cell from the kit's generators. The GDS stays under build/ and is never committed.
-layout: build/layout/costherm_opamp.gds
+# LAYOUT
+# Magic draws each drawn block from layout/BLOCK.tcl into build/layout/costherm_BLOCK.gds and .lef,
+# which are never committed. Magic exits 0 after a Tcl error, so the old GDS is removed first, stdin
+# is closed and the rule fails unless the script wrote a new GDS. A test points LAYOUT_SCRIPTS and
+# LAYOUT_DIR elsewhere.
+DRAWN_BLOCKS := opamp
+LAYOUT_SCRIPTS := layout
+LAYOUT_DIR := build/layout
 
-build/layout/costherm_opamp.gds: layout/opamp.tcl
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+layout: $(DRAWN_BLOCKS:%=$(LAYOUT_DIR)/costherm_%.gds)
+
+$(LAYOUT_DIR)/costherm_%.gds: $(LAYOUT_SCRIPTS)/%.tcl
+	rm -f $@ $(@:.gds=.lef)
+	LAYOUT_GDS=$@ $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null
+	test -s $@ || { echo "$<: no GDS written" >&2; exit 1; }
 
 # Rewrites the committed doc/opamp_layout.png
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_DIR)/costherm_opamp.gds doc/opamp_layout.png
 
 # OP-AMP SIZING
 # Sweeps go to build/sizing/, the result to circuits/opamp.sizing.toml.
@@ -50,6 +59,11 @@ sizing:
 # The published monomial formulation on the same sweeps, for the datasheet; writes build/sizing/ only
 sizing-monomial:
 	$(PYTHON) -m sizing --monomial
+
+# Worst fit errors of the monomial and piecewise-linear models at six lengths, outside CI. Rewrites
+# doc/sizing_fits.rst from the typical sweeps in build/sizing/.
+sizing-fits:
+	$(PYTHON) -m sizing.accuracy
 
 # TESTS AND SIGN-OFF
 test: setup rtl layout

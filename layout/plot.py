@@ -3,9 +3,6 @@ import sys
 
 import klayout.lay as lay
 
-GDS = os.path.join("build", "layout", "costherm_opamp.gds")
-PNG = os.path.join("doc", "opamp_layout.png")
-
 # LAYERS
 # GDS layer, datatype, name, colour, stipple (KLayout's pattern index)
 LAYERS = [
@@ -19,17 +16,24 @@ LAYERS = [
     (70, 20, "met3", 0x20a0b0, 13),
     (89, 44, "capm", 0xe05080, 2),
     (71, 20, "met4", 0x808080, 17),
-    (69, 5, "met2 port", 0x000000, 1),
-    (70, 5, "met3 port", 0x000000, 1),
+    (69, 16, "met2 pin", 0x000000, 1),
+    (70, 16, "met3 pin", 0x000000, 1),
+    (69, 5, "met2 label", 0x000000, 1),
+    (70, 5, "met3 label", 0x000000, 1),
+    (71, 5, "met4 label", 0x000000, 1),
 ]
 
 
-def main():
-    if not os.path.isfile(GDS):
-        print(f"no layout {GDS}; run make layout first")
+def main(argv):
+    if len(argv) != 3:
+        print("usage: plot.py LAYOUT.gds IMAGE.png", file=sys.stderr)
+        return 2
+    gds, png = argv[1], argv[2]
+    if not os.path.isfile(gds):
+        print(f"no layout {gds}; run make layout first", file=sys.stderr)
         return 1
     view = lay.LayoutView()
-    view.load_layout(GDS, True)
+    view.load_layout(gds, True)
     view.clear_layers()
     for layer, datatype, name, colour, stipple in LAYERS:
         properties = lay.LayerPropertiesNode()
@@ -46,11 +50,11 @@ def main():
     view.set_config("text-color", "#000000")
     view.max_hier()
     view.zoom_fit()
-    os.makedirs(os.path.dirname(PNG), exist_ok=True)
-    view.save_image(PNG, 900, 660)
-    print(f"wrote {PNG} ({os.path.getsize(PNG) // 1024} kB)")
+    os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
+    view.save_image(png, 900, 660)
+    print(f"wrote {png} ({os.path.getsize(png) // 1024} kB)")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
