@@ -8,7 +8,7 @@ MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CELLS := bias frontend vcm opamp sampler comparator clockgen
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup rtl logic-sim flow layout layout-plot sizing sizing-monomial test convert model step-check crossings
+.PHONY: all setup rtl logic-sim flow layout layout-plot sizing sizing-monomial sizing-fits test convert model step-check crossings
 .PHONY: fixed-charge plots clean
 
 all: rtl layout

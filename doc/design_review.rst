@@ -13,7 +13,14 @@ runs of the built design showed.
 The first cut was then read as netlists and waveforms, and its conversion
 rerun at ss_cold with the comparator's nodes saved. Two faults came from
 those runs, and a reviewer with no part in the revised plan showed three
-more. They are the last table.
+more. They are the third table.
+
+The whole built design was then read as netlists, layout, model and logic,
+and its conversions rerun with the comparator's nodes saved. Those faults
+are the fourth table. The plan for the drawn sensing core and the second
+channel went to one more reviewer, whose faults are the last table. Where a
+fault is fixed by work that has not been built yet, the last column says
+so.
 
 First round
 -----------
@@ -189,3 +196,138 @@ The first cut read and run
        mu gives its known count and trim of a linear sensor gives zero
        error
 
+
+The built design read and run
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - tt: the fixed charge per cycle is read over 8-cycle windows that
+       hold the one-off charges of reset release, the chop swap and the
+       run's end, and the model repeats them every cycle (+0.026 fC
+       against +0.0003 fC from the settled cycles, about one count at
+       1024 cycles)
+     - medium
+     - Slope of the integrator's state over the settled cycles of each
+       half, with reset release and the swap as single events at cycle 0
+       and N/2
+     - Not built yet. It comes with the model repairs that go with the
+       drawn sensing core
+   * - The trim error is read on a 1 C grid against a 0.67 C sawtooth with
+       one noise draw a point: ff_hot gives 0.81 C there and 0.997 C on a
+       0.05 C grid
+     - high
+     - A 0.05 C grid or the sawtooth's peaks, the worst error without
+       noise, plus three times the noise's sigma from .noise
+     - Not built yet (model repairs, as above)
+   * - 7 of 11 one-line mutations of the model survive its tests and CI
+       (fixed-charge scale, noise units, sampling-shift sign, halves
+       swapped, leak inverted, trim supply, phase-2 noise scale)
+     - medium
+     - Known-answer tests for each of these quantities
+     - Not built yet (model repairs, as above)
+   * - "pnp spread" names what is mostly MOS mismatch of the bias and the
+       current sources
+     - low
+     - The model and datasheet say what each sample redraws, and that the
+       pnp's process spread enters through the corners
+     - Not built yet (model repairs, as above)
+   * - A layout script with a Tcl error still leaves a signed-off GDS,
+       because Magic exits 0 and the old GDS stays
+     - high
+     - ``make layout`` removes the GDS and LEF first, runs Magic with
+       stdin closed and fails unless a new GDS was written
+     - tests/test_layout.py, which runs the rule on a script with a Tcl
+       error
+   * - Swapping two entries of the input pair's order keeps every
+       connection, so LVS passes, and the extracted netlist has no
+       gradient. The planted "centroid swap" was a miswire
+     - high
+     - A centroid bench reads the GDS and prints each matched group's
+       centroid offset and the active units on each array's edge. The
+       miswire fault is renamed, and a true order swap is planted
+     - pair_centroid, load_centroid, mirror_centroid and the three
+       edge-unit rows of signoff/opamp.toml; faults pair_drain_miswire
+       (lvs) and pair_order_swap (pair_centroid)
+   * - The drawn op-amp cannot be placed in a chip: ports are small labels
+       inside the block, trunks cross it with no obstruction, cell names
+       are generic, and there is no LEF
+     - medium
+     - Ports on metal at the cell's edge, the costherm\_ prefix on every
+       cell, a LEF written by Magic and listed in the configuration, and
+       a pin table in the datasheet
+     - signoff's lef check in signoff/opamp.toml; the datasheet's op-amp
+       pin table
+   * - A state register left out of reset still gives no unknown output,
+       because the default branch turns x into IDLE in simulation
+     - medium
+     - The reset test counts unknown bits in the state, cycle, count and
+       mode registers
+     - Not built yet. It comes with the sequencer repairs
+   * - The shortest power-down between conversions (en low for one cycle)
+       is never simulated on the transistors
+     - medium
+     - A bench that converts, powers down for one cycle and converts
+       again, with both codes right
+     - Not built yet (sequencer repairs, as above)
+   * - ff, 1.62 V, 105 C, extracted: 60.04 dB with the output at vcm and
+       57.4 dB at vcm - 0.12 V, while the locked corners pair ff with
+       1.98 V, so CI never saw it
+     - high
+     - The op-amp's configuration adds the corner ff_hot_1v62 and reads
+       the least gain and phase margin over the settled swing. The
+       pair's body moves to vdda, and the sizing tool bounds the second
+       stage and the pair's headroom at that corner. The op-amp is
+       resized and redrawn
+     - opamp_gain_extracted and opamp_phase_margin_extracted at four
+       corners (signoff/opamp.toml), opamp_gain and opamp_gain_mismatch
+       (signoff/costherm.toml), and ``make crossings``
+
+The plan for the drawn sensing core and the second channel
+----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A dtemp on the pnp's X line never reaches its inner transistor, so
+       both channels give the same codes and a crossed mux passes
+     - high
+     - Heat the inner transistor through alter of its instance dtemp, and
+       require the two codes to differ by the predicted count
+     - Not built yet. It comes with the second channel
+   * - Current sources at the remote hotspot read low by 0.03 to 0.08 C per
+       C of difference between the hotspot and the IP
+     - high
+     - The remote channel's sources stay beside the bias and feed the
+       array over force wires; the mux samples over sense wires
+     - Not built yet (second channel, as above)
+   * - CI passes 30 minutes once the drawn blocks' configurations run
+       after the sensor's
+     - medium
+     - The configurations run side by side
+     - Not built yet. It comes with the drawn sensing core, whose
+       configurations bring the extra run time
+   * - Dummies cannot close every row of the planned arrays, and Cint
+       drawn 3 + 3 fails LVS against a schematic with all six units the
+       same way round
+     - medium
+     - 7 by 7 MIM and 5 by 5 pnp arrays with dummy rings, the figure being
+       active units on the edge, and Cint's orientation written into the
+       schematic
+     - Not built yet (drawn sensing core). The centroid bench's edge
+       count is already in use for the op-amp
+   * - Noise as three times its sigma outgrows its 0.1 C budget line
+     - medium
+     - k = 3 stated, noise line 0.3 C, sum 2.1 C
+     - Not built yet (model repairs)
