@@ -62,7 +62,7 @@ let idd_ua = idd*1e6
 echo "idd_ua = $&idd_ua"
 
 * OUTPUT SWING
-* In the 128-cycle conversions the integrator's output holds between vcm - 0.137 V (ss_cold) and
+* In the 128-cycle conversions the integrator's output holds between vcm - 0.135 V (ss_cold) and
 * vcm + 0.144 V (ff_hot) after its transfers, so the sweep runs from vcm - 0.14 V to vcm + 0.15 V.
 * Gain and phase margin are the least over it. The second stage has the least headroom at the bottom.
 * Each ac run makes a new plot, so the results are kept in control variables.
