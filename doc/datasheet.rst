@@ -649,41 +649,282 @@ reference moves with the supply.
 .. image:: opamp_layout.png
 
 The op-amp as drawn by layout/opamp.tcl (``make layout-plot`` on commit
-3007b06), 68.4 by 48.4 µm. The input pair is a common centroid of four
-units a side, ABBA over BAAB with a dummy at each row end, between the PMOS
-mirrors above and the NMOS mirror and second stage below. Cc and Rz sit
-beside the second stage.
+65db42c), 75.7 by 50.3 µm. From the bottom: the NMOS row (dummy, xm6, xm6,
+xm3, xm4, xm4, xm3, xm6, xm6, dummy) with its power-down switches at the
+left, the input pair in two rows (ABBA over BAAB, a dummy at each row end),
+and the PMOS mirror and loads in two rows, the upper in reverse order of
+the lower. Cc sits to the right of the second stage with Rz below it.
+
+Op-amp
+------
+
+The integrator's op-amp (circuits/opamp.spice, cell costherm_opamp) is a
+two-stage Miller amplifier with a pfet_01v8_lvt input pair, an NMOS mirror
+load and an NMOS common-source second stage, all built from repeated nf=1
+units. The pair's n-well is tied to vdda. Its body effect raises \|VGS\| of
+the pair, which gives the pair its VSD at ff, 1.62 V and 105 C, and keeps
+the n-well's capacitance off the tail node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - Units x W / L (µm)
+     - Current
+   * - xm1, xm2 (input pair)
+     - pfet_01v8_lvt
+     - 4 a side x 2.95 / 2
+     - 1.5 µA a side
+   * - xm3, xm4 (mirror)
+     - nfet_01v8
+     - 2 each x 3 / 1.5
+     - 1.5 µA
+   * - xm6 (second stage)
+     - nfet_01v8
+     - 4 x 3 / 1.5
+     - 3 µA
+   * - xm5 (tail)
+     - pfet_01v8
+     - 6 x 3 / 4
+     - 3 µA
+   * - xm7 (second-stage load)
+     - pfet_01v8
+     - 6 x 3 / 4
+     - 3 µA
+   * - xm8 (bias diode)
+     - pfet_01v8
+     - 2 x 3 / 4
+     - 1 µA
+   * - Cc
+     - cap_mim_m3_1
+     - 12.3 x 12.3
+     - 310 fF
+   * - Rz
+     - res_high_po
+     - 0.35 x 39.5
+     - 40.2 kΩ
+
+The drawn cell is 75.7 by 50.3 µm. Its pins sit on metal at the cell's
+edge, and ``make layout`` writes its LEF with Magic. Positions are from the
+cell's lower-left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Side
+     - Function
+   * - vdda
+     - metal3, 0.5 µm
+     - top, x = 3.25 µm
+     - supply
+   * - vssa
+     - metal3, 0.5 µm
+     - bottom, x = 42.51 µm
+     - ground and substrate
+   * - en
+     - metal2, 0.4 µm
+     - left, y = 42.05 µm
+     - enable, high while the sensor is awake
+   * - ibias
+     - metal2, 0.4 µm
+     - left, y = 41.25 µm
+     - bias current, see below
+   * - inp
+     - metal2, 0.4 µm
+     - left, y = 24.08 µm
+     - non-inverting input (vcm)
+   * - inn
+     - metal2, 0.4 µm
+     - left, y = 23.28 µm
+     - inverting input (summing node)
+   * - out
+     - metal2, 0.4 µm
+     - right, y = 35.59 µm
+     - output
+
+The ibias pin is the drain of the bias diode xm8, whose source is vdda.
+The driver must sink 1 µA from it, which the tail and the second stage
+mirror at 3 µA each, in steps of 0.5 µA. The pin then sits 1.01 V (ff_hot)
+to 1.21 V (ss_cold) below vdda, so the driver needs compliance down to
+0.41 V at 1.62 V (scratch operating points of the schematic on commit
+65db42c, outside CI). With en low the op-amp pulls ibias to vdda, so the
+driver must tolerate ibias at vdda in power-down. The bias cell's ibias
+output meets this. Adjacent left-side pins are 0.4 µm apart, which a chip
+router may want spread.
+
+The op-amp's configuration (signoff/opamp.toml) judges the extracted
+layout at tt, ss_cold, ff_hot and ff_hot_1v62 (ff, 1.62 V, 105 C, passives
+low). Gain and phase margin are the least over the integrator's settled
+output swing, from vcm - 0.14 V to vcm + 0.15 V. The conversions hold the
+output between vcm - 0.135 V (ss_cold) and vcm + 0.144 V (ff_hot) after
+their transfers (convert_128's out_low_mv and out_high_mv in the run named
+under Characteristics, with the extracted op-amp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_1v62
+     - Limit
+   * - DC gain, least over the swing (dB)
+     - 76.55
+     - 76.47
+     - 75.35
+     - 69.74
+     - at least 60
+   * - DC gain at vcm (dB)
+     - 78.28
+     - 78.55
+     - 76.99
+     - 72.73
+     -
+   * - DC gain at vcm + 0.15 V (dB)
+     - 79.16
+     - 79.50
+     - 77.89
+     - 74.05
+     -
+   * - Phase margin, least over the swing (deg)
+     - 71.99
+     - 77.72
+     - 62.09
+     - 62.73
+     - at least 55
+   * - GBW, A0 f-3dB at vcm (MHz)
+     - 10.19
+     - 10.09
+     - 10.00
+     - 9.61
+     -
+   * - Supply current (µA)
+     - 6.99
+     - 6.98
+     - 7.00
+     - 6.98
+     -
+   * - Virtual-ground margin (mV)
+     - 502
+     - 257
+     - 783
+     - 554
+     - at least 50
+
+These figures are from ``signoff run signoff/opamp.toml`` (extracted layout)
+in the run named under Characteristics. The least gain lies at the bottom
+of the swing at every corner. With 10 mismatch samples at tt the least gain
+is 76.40 to 76.70 dB and the phase margin 71.0 to 73.6 degrees (opamp_ac in
+signoff/costherm.toml, extracted, same run).
+
+Magic counts about 14 fF of Cc twice, as a wire capacitance from cz to out
+beside the MIM model, which already covers the plate. Without it the
+extracted phase margin is 59.84 degrees at ff_hot and 60.52 degrees at
+ff_hot_1v62 (scratch copies of the extracted netlist on commit 65db42c).
+Those lower figures are the true margin, and they still meet the
+specification's 55 degrees (Design notes, Op-amp layout).
 
 Op-amp sizing
 -------------
 
-The op-amp is a two-stage Miller amplifier with a pfet_01v8_lvt input pair,
-an NMOS mirror load and an NMOS common-source second stage, all built from
-repeated nf=1 units. ``make sizing`` sweeps nfet_01v8, pfet_01v8 and
-pfet_01v8_lvt in ngspice at tt, 25 C, fits each quantity as a convex
+``make sizing`` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt in ngspice at
+tt and 25 C, ss and -20 C, and ff and 105 C, fits each quantity as a convex
 piecewise-linear function (a maximum of affine planes) in log space per
-channel length, and solves the program for the highest GBW at 7 µA. gds, VDSAT and \|VGS\| are upper-bound
-fits and 1/gm a convex fit. The gain constraint is padded by the worst fit
-error (5.1 %, on gds), and the predicted gain written to
-circuits/opamp.sizing.toml is the unpadded one.
+channel length, and solves the program for the highest GBW at 7 µA. The
+lvt device is swept at the units' own width, with its n-well 0.75 vdd above
+its gate as the circuit biases it, and at each corner's supply. gds, VDSAT
+and \|VGS\| are upper-bound fits and 1/gm a convex fit. The gain
+constraints are padded by the worst error of the fits that build them
+(1.44 dB at tt, 1.58 dB at the fast corner), and the predicted gains
+written to circuits/opamp.sizing.toml are the unpadded ones.
 
-We changed three things from the published monomial formulation
+The program holds these at once:
+
+- 76 dB at tt, with the tail's headroom at the top of the input range at
+  ss_cold (the tt fits with the slow-cold \|VGS\| shift of the lvt device)
+- at ff, 1.62 V and 105 C, from that corner's own fits: the pair's VSD
+  above its VDSAT, the mirror in saturation, the second stage's VDSAT below
+  the lowest output level (vcm - 0.14 V, 0.265 V), and 68 dB with gds6 and
+  gds7 taken at that level
+- a second pole at least twice the unity-gain frequency, the Rz C1 pole
+  three times, and gm/Cdg of every signal device eight times
+
+The tool predicts the gain at vcm and the GBW at tt, ss_cold and ff_hot,
+each with its corner's fits and the kit's MIM and res_high_po values for
+that corner's passives. sizing_check simulates the op-amp's schematic in the
+integrator load at each of these corners against that corner's prediction.
+The tt figures are judged by the specification's rows, the other two by rows
+of our own with the same limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Predicted gain
+     - Simulated gain
+     - Error
+     - Predicted GBW
+     - Simulated GBW
+     - Error
+   * - tt
+     - 77.98 dB
+     - 78.28 dB
+     - 0.30 dB
+     - 10.71 MHz
+     - 10.70 MHz
+     - 0.08 %
+   * - ss_cold
+     - 78.15 dB
+     - 78.55 dB
+     - 0.41 dB
+     - 10.59 MHz
+     - 10.54 MHz
+     - 0.49 %
+   * - ff_hot
+     - 76.95 dB
+     - 76.99 dB
+     - 0.04 dB
+     - 10.60 MHz
+     - 10.57 MHz
+     - 0.30 %
+
+The limits are 2 dB and 15 %. The predictions are from
+circuits/opamp.sizing.toml and the simulations from the sizing_check bench
+(schematic) in the run named under Characteristics. The tool also predicts
+70.25 dB at the bottom of the swing at ff_hot_1v62, where the extracted
+layout gives 69.74 dB.
+
+We changed four things from the published monomial formulation
 (Hershenson, Boyd and Lee, "Optimal design of a CMOS op-amp via geometric
 programming", IEEE TCAD 2001):
 
-- Monomial device models cannot follow the short-channel devices. On the
-  same sweeps a single monomial misses gds by up to 75 %, where the
-  piecewise-linear fits stay within 5.1 %.
+- Monomial device models cannot follow the kit's devices. On the same
+  sweeps a single monomial misses gds by up to 75.7 % and gm by up to 15 %
+  (pfet_01v8 at L = 4 µm). The piecewise-linear fits stay within 8.9 % on
+  gds and 0.9 % on gm at the lengths the tool uses, L = 1 to 4 µm. The
+  table of worst errors at L = 0.15, 0.25, 0.5, 1, 2 and 4 µm is the
+  sizing fit accuracy page (doc/sizing_fits.rst, ``make sizing-fits``).
+  At L = 0.15 and 0.25 µm, where the quantities are not convex in log
+  space, a one-sided bound misses by slightly more than a two-sided
+  monomial (\|VGS\| of pfet_01v8 at 0.15 µm, 10.0 against 7.8 %), and the
+  lvt device has no model below 0.35 µm.
 - The long input pair's drain-gate capacitance puts a right-half-plane zero
   near the unity-gain frequency. The program models gm - sCdg and requires
   gm/Cdg of at least 8 times the unity-gain frequency on each signal device.
   Without it the predicted phase margin was 66 degrees against 51 simulated.
+- The headroom and gain at the fast, hot, low-supply corner come from that
+  corner's own sweeps, because one scaled set of tt fits cannot follow the
+  change of gds/ID there (its ratio to tt spans 0.83 to 2.05 over the NMOS
+  fit domain).
 - GBW is A0 times f-3dB in the tool and in the testbench, and the phase
   margin is read at the unity-gain crossover.
 
-Both formulations were run on the same sweeps and the resulting op-amps
-simulated at tt, 1.8 V, 25 C by the tool's own deck (schematic, with the
-tool's two input units a side):
+Both formulations were run on the same sweeps, and each op-amp was
+simulated at tt, 1.8 V, 25 C by the tool's own deck (schematic):
 
 .. list-table::
    :header-rows: 1
@@ -694,50 +935,29 @@ tool's two input units a side):
      - Predicted GBW
      - Simulated GBW
    * - monomial
-     - 77.08 dB
-     - 78.59 dB
-     - 9.28 MHz
-     - 9.62 MHz
+     - 76.43 dB
+     - 76.81 dB
+     - 12.15 MHz
+     - 12.46 MHz
    * - piecewise linear
-     - 78.14 dB
-     - 78.61 dB
-     - 9.59 MHz
-     - 9.65 MHz
+     - 77.98 dB
+     - 78.28 dB
+     - 10.71 MHz
+     - 10.70 MHz
 
-The monomial row is from ``make sizing-monomial`` on commit 728092d
-(2026-12-25). The piecewise-linear prediction is the one in
-circuits/opamp.sizing.toml, and its simulation is the tool's deck run on
-the netlist typed out from that file, a scratch run on commit 728092d
-outside CI.
-
-Both programs land on nearly the same sizes (the pair's units are 4.90
-against 4.95 µm and Rz is 32.1 against 31.3 µm long), so the two op-amps
-simulate alike. The difference lies in the prediction. The monomial fits
-predict the gain 1.51 dB low and the GBW 3.5 % low, and with a worst fit
-error of 75 % on gds their program cannot bound the gain that it promises.
-The piecewise-linear fits predict the gain 0.47 dB low and the GBW 0.6 %
-low, and their pad keeps the gain constraint safe.
-
-The drawn op-amp splits each side of the pair into four units of half the
-width for its common centroid. That gives 77.5 dB at tt extracted, and the
-sizing check on the schematic stays within 0.61 dB and 0.53 % of the
-prediction (run of ``.ci/run`` on commit 7dbe1e9).
-
-The sizing tool predicts the typical corner only. At ff, 105 C and 1.62 V,
-a crossing that no sign-off corner holds, the gain falls to 60.04 dB
-extracted (Corner crossings), because the pair's VSD drops to about 0.2 V.
-The tool's deck at that crossing with low passives gives 63.43 dB for the
-tool's two units a side and 60.02 dB for the drawn op-amp's schematic
-(scratch runs on commit 728092d, outside CI), so the loss there comes
-from splitting the pair rather than from the layout. The tool checks pair headroom at
-tt values plus the slow-cold shift, so a fast-hot headroom constraint is
-still to be added.
+The monomial row is from ``make sizing-monomial`` on commit 1a453b3, and the
+piecewise-linear row is the tt row above. The monomial program chose
+L = 1 µm for the NMOS devices and L = 3 µm for the pair, with a smaller Cc
+(240 fF), and promises more GBW. Its gain lands close at tt, but with a
+worst fit error of 77 % on gds it has no pad, so nothing bounds the gain
+that it promises at any corner. The piecewise-linear program pays about
+1.5 MHz of GBW for gain constraints that hold by construction.
 
 Not built yet
 -------------
 
-- The sizing tool checks the input pair's headroom at tt values plus the
-  slow-cold shift only. A fast-hot headroom constraint is still to be
-  added (Op-amp sizing).
 - A second sensor channel through a shared analog multiplexer, which the
   specification names as further work.
+- The front end, sampler and bias reference are schematics. Their drawn
+  layouts, and the configurations with their locked rows, are not built
+  yet.

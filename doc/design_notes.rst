@@ -64,6 +64,38 @@ Op-amp and sizing tool
   drops. Rz went from 2/gm6 to 2.5/gm6 (31 kOhm), giving 61.7 degrees.
 - The common-mode sweep of opamp_ac first stopped at vcm + 1.5 V, only 15 mV
   past the pair's turn-off at ff_hot. It now runs to vdd + 0.3 V.
+- At ff, 1.62 V and 105 C the first drawn op-amp gave 57.0 dB with its output
+  at vcm - 0.13 V and 60.0 dB at vcm (scratch runs of its schematic outside
+  CI). The pair's VSD (vcm + \|VGS1\| - VGS3)
+  was only 0.19 V there, so each input device had a gm/gds of 9 and the first
+  stage gave 18 dB, and gds6 rose by 40 % as the output fell to 0.275 V. The
+  pair's n-well now sits on vdda. Its body effect lifts \|VGS1\| and gives the
+  pair 0.34 V of VSD at that point, while the input range at ss_cold keeps
+  257 mV of margin. The sizing tool now bounds the pair's VSD, the second
+  stage's VDSAT and the gain at that point from sweeps at ff, 105 C and
+  1.62 V. The least gain over the swing there is 69.7 dB extracted
+  (signoff/opamp.toml in the clean-clone CI run named in the README).
+- A single ratio of gds/ID between the ff, 105 C and the tt sweeps ran from
+  0.83 to 2.05 over the NMOS fit box, so a worst-case scalar shift on the tt
+  fits would have doubled gds6 where the op-amp sits. The fast-hot
+  constraints use fits of the corner's own sweeps instead. The slow-cold
+  \|VGS\| shift of the tail headroom was kept.
+- The pair's fits were made at W = 4 µm with the body on the source, while
+  the schematic used 2.475 µm units, in another width bin of the lvt models,
+  with another body. The lvt device is now swept at 2.5 µm with its n-well
+  0.75 vdd above the gate, as the circuit biases it, and the tool sizes the
+  four units a side directly.
+- The tool's typical formulas for the MIM and res_high_po put Rz 2 % below
+  the kit's model. Both are now read from the kit's parameter files at each
+  corner.
+- The NMOS fits started at VDS = 0.3 V, above where xm6 sits at the bottom
+  of the swing (0.265 V). The fit box now starts at 0.25 V.
+- With the new constraints the old phase-margin settings (second pole at 2.6
+  times the unity-gain frequency, the Rz C1 pole at 5 times) gave 87 degrees
+  at tt for only 7.8 MHz. They are now 2.0 and 3.0 times, which give 10.7 MHz
+  and 67 degrees at ff_hot on the schematic.
+- The sweeps ran ngspice in the project's root, where it left a
+  ``bsim4v5.out`` file. They now run in build/sizing/.
 - ``text * comment`` at the end of a device line is not a comment in ngspice:
   a ``w=9`` written after it changed the device. End-of-line comments use
   ``$``.
@@ -245,6 +277,19 @@ Conversion benches
   sensor benches then held the step to 2 ns, which made a 1024-cycle
   conversion take about 28 minutes on one thread. The cap was dropped once
   the comparator and clock generator were mended (see above).
+- The integrator's settled swing was first read just before p2e opens,
+  and the last transfer of a 128-cycle conversion at ss_cold read vcm -
+  0.325 V (a scratch run of the schematic outside CI). en falls at the clock edge inside that last transfer phase, so
+  the op-amp was already powering down. The swing is read just before p1e
+  opens, where the output holds what the last transfer left.
+- The 128-cycle conversions swing from vcm - 0.135 V (ss_cold) to vcm +
+  0.144 V (ff_hot) with the resized op-amp, beyond the vcm + 0.12 V that
+  the plan took (convert_128 in the clean-clone CI run named in the
+  README). The op-amp's gain and phase margin are read from vcm - 0.14 V to
+  vcm + 0.15 V.
+- Each ``ac`` run in a ``.control`` loop makes a new plot, and a vector set
+  with ``let`` in an earlier plot can't be read from it. The op-amp bench
+  keeps its least gain and phase margin in control variables (``set``).
 - Breakpoints every 5 ns in a window after each clock edge, with 20 ns steps
   elsewhere, ran a 128-cycle conversion 1.5 times faster but gave code 117
   against 76 at ff_hot, so we did not keep them. ``.option bypass=1`` ran
@@ -281,15 +326,56 @@ Op-amp layout
   apart, with tail between d1 and o1 and Rz under the second stage, which
   cut d1 from 19.4 to 11.2 fF and o1 from 26.8 to 19.6 fF. The margin is
   58.9 degrees at ff_hot, which meets the 55 degree limit but not the 60
-  degrees of the plan's budget. Most of what remains is the lvt pair's
-  n-well on tail (about 48 fF to the substrate). A change of Rz or Cc would
-  recover it and was not made.
+  degrees of the plan's budget. Most of what remains was the lvt pair's
+  n-well on tail (about 48 fF to the substrate). The resized op-amp has its
+  pair's n-well on vdda and gives 62.1 degrees extracted at ff_hot.
 - The input pair is split into four units of half the sized width a side
   (w = 2.475 µm) for the ABBA over BAAB centroid. The units lie outside the
   3 to 5 µm range of the sizing fits, and the schematic's gain at ff_hot
   fell from 73.2 to 70.6 dB, with the sizing check still at 0.61 dB and
-  0.53 % at tt. circuits/opamp.sizing.toml still gives the tool's two units
-  of 4.95 µm a side.
+  0.53 % at tt. The tool now sizes the four units a side directly
+  (w = 2.95 µm, inside the lvt models' 1 to 3 µm width bin).
+
+- Once the schematic tied the pair's body to vdda, LVS failed with "port
+  vdda lacks 2 pfet_01v8_lvt body". The pair's n-well ring is now tapped to
+  vdda. With the old floorplan this change alone moved the extracted phase
+  margin at ff_hot from 58.9 to 56.9 degrees, which the resize recovered.
+- A script helper named ``snap`` replaced Magic's own command of that name,
+  which the kit's generators call, and the script stopped with "wrong # args".
+  It is now named ``ongrid``.
+- The kit's guard ring sets the cell's FIXED_BBOX property, so the first LEF
+  came out 49.35 by 16.81 µm, the size of the last ring drawn. The script
+  clears the property before it writes the LEF.
+- Without ``-pinonly``, ``lef write`` made each pin its whole bus (inp was
+  25 µm long). Each pin is now the labelled last micron of its bus or trunk
+  at the cell's edge.
+- In the first cut of the rewritten script Rz's o1 end had a via1 but no
+  via2 to the o1 trunk, and LVS found 13 nets against 12. The link was
+  added.
+- The resized Cc (12.3 µm) reached over the second stage's vssa via2, which
+  gave capm.8 DRC errors and shorted vssa to out in LVS. The out trunk now
+  sits so that Cc clears the second stage's ring by 1.5 µm.
+- signoff refused the centroid bench without a ``cell``, and then because it
+  never read ``$SIGNOFF_NETLIST``. The bench now checks that the GDS holds
+  the same devices, model by model, as the netlist that signoff extracted.
+- A scratch extraction of a pnp placed from its library cell made Magic
+  write an .ext file beside the cell in the PDK. The centroid bench extracts
+  a flattened copy in its own folder, so it cannot do this.
+- Magic counts part of Cc twice. The extraction adds 14.2 fF from cz to out
+  beside the MIM device (9.3 fF with the old 9.8 µm Cc). Extracting the
+  generator's capacitor alone gives 2.61, 9.13 and 20.56 fF at sides of 5,
+  9.8 and 15 µm, which fits 84.8 aF/µm² of area and 24.7 aF/µm of
+  perimeter. The area term is Magic's metal4 over metal3 value
+  (84.03 aF/µm²): Magic keeps capm on a plane of its own and sees the top
+  plate's metal4 over the bottom plate's metal3, where in silicon capm lies
+  between them at the top plate's potential. The MIM model already covers
+  the plate (C = ca (w + dw)(l + dw), whose dw term is its perimeter term,
+  7.4 fF at tt and 2.4 fF at ff_hot for this Cc), so the extra 14.2 fF is
+  about 5 % of Cc counted twice. It makes the extracted phase margin look
+  better, not worse: removing it from scratch copies of the extracted
+  netlist took ff_hot from 62.09 to 59.84 degrees and ff_hot_1v62 from 62.73
+  to 60.52 degrees, both above 55. We kept the sign-off's extraction as it
+  is, and the true margin is the lower figure.
 
 Model
 -----
