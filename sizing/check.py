@@ -29,7 +29,7 @@ def deck_text(header_lines, netlist, vdd, data_path):
         f"ven en 0 {vdd}",
         f"vinp inp 0 {vcm}",
         "ibias ibias 0 1u",
-        "xdut vdda 0 en inp inn out ibias costherm_opamp",
+        f"xdut vdda 0 en inp inn out ibias {CELL}",
         "rfb out inn 1g",
         "cac inn stim 1",
         "vstim stim 0 dc 0 ac 1",
