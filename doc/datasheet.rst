@@ -29,7 +29,7 @@ count of ones over N cycles is the result. The loop balances at
 
 which runs from 0.41 at -20 C to 0.59 at 105 C at tt and 1.8 V, about
 0.67 C per count at 1024 cycles. These values come from the front end's
-operating points in ``make plots`` (schematic, commit 7dbe1e9).
+operating points in ``make plots`` (schematic, commit b6590a7).
 
 The comparator decides in a window that opens when the transfer phase has
 let go of the left plates, so the integrator is frozen while it decides and
@@ -165,7 +165,7 @@ mode. A 1024-cycle conversion ends about 1.05 ms after start at 1 MHz.
 
 The sequencer's self-checking testbench in Icarus gave no failure in
 1,132,455 checks, and its reset test no unknown output
-(logic_sim bench in the run of ``.ci/run`` on commit 7dbe1e9 named under
+(logic_sim bench in the run of ``.ci/run`` on commit b6590a7 named under
 Characteristics). The kit's stock OpenROAD flow on sky130hd routed it with no
 violation. With a 5 % derate its worst slack is 1.43 ns at the slow corner
 and 0.105 ns at the fast one, timed with the kit's ss 1.60 V and ff 1.95 V
@@ -177,7 +177,7 @@ Characteristics
 
 Figures are from ``signoff run signoff/costherm.toml`` and
 ``signoff run signoff/opamp.toml`` in a run of ``.ci/run`` in a clean clone
-of commit 7dbe1e9 (2026-12-25, 8 cores). Typical is tt (1.8 V, 25 C). Min
+of commit b6590a7 (2026-12-25, 8 cores). Typical is tt (1.8 V, 25 C). Min
 and max are over tt, ss_cold (1.62 V, -20 C, passives high) and ff_hot
 (1.98 V, 105 C, passives low), with the corner that gave them in
 parentheses. A row with one value was judged at one corner only.
@@ -213,38 +213,38 @@ parentheses. A row with one value was judged at one corner only.
      - MHz
      -
      -
-   * - Op-amp DC gain, integrator load
-     - 70.6 (ff_hot)
-     - 77.5
-     - 79.2 (ss_cold)
+   * - Op-amp DC gain, integrator load, least over the swing
+     - 75.3 (ff_hot)
+     - 76.5
+     - 76.5 (tt)
      - dB
      - at least 60
      - extracted
-   * - Op-amp phase margin, unity feedback
-     - 58.9 (ff_hot)
-     - 65.8
-     - 71.5 (ss_cold)
+   * - Op-amp phase margin, unity feedback, least over the swing
+     - 62.1 (ff_hot)
+     - 72.0
+     - 77.7 (ss_cold)
      - deg
      - at least 55
      - extracted
    * - Op-amp gain-bandwidth (A0 f-3dB)
-     - 8.54 (ff_hot)
-     - 9.06
-     - 9.24 (ss_cold)
+     - 10.00 (ff_hot)
+     - 10.19
+     - 10.19 (tt)
      - MHz
      -
      - extracted
    * - Op-amp supply current
-     - 6.99 (ss_cold)
-     - 7.00
+     - 6.98 (ss_cold)
+     - 6.99
      - 7.00 (ff_hot)
      - µA
      -
      - extracted
    * - Virtual-ground margin
-     - 281 (ss_cold)
-     - 527
-     - 807 (ff_hot)
+     - 257 (ss_cold)
+     - 502
+     - 783 (ff_hot)
      - mV
      - at least 50
      - extracted
@@ -327,7 +327,7 @@ parentheses. A row with one value was judged at one corner only.
      - schematic, extracted op-amp
    * - 1024-cycle code against ideal
      -
-     - 0
+     - 1
      -
      - count
      - at most 6 at tt
@@ -335,20 +335,20 @@ parentheses. A row with one value was judged at one corner only.
    * - Active power while converting
      - 29.0 (ss_cold)
      - 40.2
-     - 60.5 (ff_hot)
+     - 60.4 (ff_hot)
      - µW
      - at most 130 at tt
      - schematic, extracted op-amp
    * - Power-down current, VDDA + VDDD
      -
      -
-     - 4.6 (ff_hot)
+     - 4.8 (ff_hot)
      - nA
      - at most 300 at ff_hot
      - schematic, extracted op-amp
    * - Error after two-point trim
-     - 0.75 (ss_cold)
-     - 0.81
+     - 0.73 (ss_cold)
+     - 0.75
      - 0.81 (ff_hot)
      - C
      - at most 2.5
@@ -363,9 +363,11 @@ parentheses. A row with one value was judged at one corner only.
 
 The 128-cycle codes are 53, 61 and 76 at ss_cold, tt and ff_hot, each
 equal to its ideal code. The 1024-cycle conversion runs at tt only, and its
-code is 490 against an ideal 490, at 40.2 µW. Alone it takes 13 to 18
+code is 489 against an ideal 490, at 40.2 µW. With the first drawn op-amp it
+gave 490 (clean-clone CI run of commit 7dbe1e9). One count is within the
+plan's budget of 3 and the specification's 6. Alone it takes 13 to 18
 minutes on one thread, depending on the machine (Design notes, Step
-control and run time). The power-down current splits into 1.3 nA on VDDA
+control and run time). The power-down current splits into 1.4 nA on VDDA
 and 3.3 nA on VDDD.
 
 With device mismatch at tt the same run gave these figures. Min and max
@@ -382,11 +384,11 @@ are over the samples, and typical is the nominal tt run.
      - Unit
      - Limit
      - Source
-   * - Op-amp DC gain, integrator load
+   * - Op-amp DC gain, integrator load, least over the swing
      - 10
-     - 77.46
-     - 77.53
-     - 77.61
+     - 76.40
+     - 76.55
+     - 76.70
      - dB
      - at least 60
      - extracted
@@ -424,18 +426,19 @@ are over the samples, and typical is the nominal tt run.
      - schematic, extracted op-amp
 
 With equal front-end inputs the fixed charge per cycle at tt is -0.67 fC
-with chop held off and +0.004 fC chopped (``make fixed-charge``, 64 cycles
-each, schematic with the op-amp's schematic, commit 041d52f, whose circuits
-are those of 728092d), against 0.066 fC for one count at 1024 cycles.
+with chop held off and -0.0007 fC chopped (``make fixed-charge``, 64 cycles
+each, schematic with the op-amp's schematic, commit b6590a7), against
+0.066 fC for one count at 1024 cycles.
 
 The clock generator draws 7.8 µW at tt against the 5 µW of the plan's
 budget, and the comparator 5.6 µW at ff_hot against 5 µW. Both are inside
 the active-power limit, and neither has been reduced yet.
 
 At the corner crossings (Corner crossings, ``make crossings`` on commit
-361bb9b) every row holds. The op-amp's gain at ff, 1.62 V, 105 C is
-60.04 dB extracted, only just above the 60 dB limit, because the input
-pair's VSD falls to about 0.2 V there.
+94c6ed8, whose circuits and layout are those of the run above) every row
+holds. The op-amp's least gain over the swing there is 69.7 dB extracted,
+at ff, 1.62 V, 105 C, which signoff/opamp.toml now judges as its fourth
+corner (Op-amp).
 
 Trim
 ----
@@ -468,9 +471,9 @@ CI), about 0.3 count or 0.2 C over the whole range. The model reads at
 ``make convert`` runs the 1024-cycle conversion at tt, 1.8 V, 25 C and
 reads its code with the model's trim of the typical part, taken on the
 cells that the conversion simulated. The conversion of the CI run on
-commit 7dbe1e9 gave code 490, which the model's trim codes 1809 and 2317
-read as 25.25 C (``python3 -m model.read`` on that run's code.txt, commit
-7dbe1e9).
+commit b6590a7 gave code 489, which the model's trim codes 1808 and 2317
+read as 24.70 C (``python3 -m model.read`` on that run's code.txt, commit
+b6590a7).
 
 Power-down
 ----------
@@ -487,7 +490,7 @@ en low powers the analog blocks down:
 - the clock generator holds cclk low while run is low
 
 The power-down current is measured with clk running after a short
-conversion has ended, and is 4.6 nA at ff_hot in the run above. On wake-up
+conversion has ended, and is 4.8 nA at ff_hot in the run above. On wake-up
 the sequencer allows 20 µs before the integrator reset, against 0.84 µs for
 the reference and 4.23 µs for the front end at the slowest corner.
 
@@ -522,7 +525,7 @@ and the nominal part and its samples. Each sample keeps the nominal
 part's sampling shift, fixed charge, leak and noise.
 
 The figures below are from the model and model_match benches in the run
-of ``.ci/run`` on commit 7dbe1e9 named under Characteristics. The
+of ``.ci/run`` on commit b6590a7 named under Characteristics. The
 per-supply errors are read from the model bench's trim_error.csv in that
 run. The model_match rows run at 25 C at the corner's process, supply
 and passives.
@@ -536,39 +539,39 @@ and passives.
      - ff_hot
      - Unit
    * - Error after trim, worst
-     - 0.81
      - 0.75
+     - 0.73
      - 0.81
      - C
    * - where it lies
-     - 1.62 V, 51 C, seed 10
-     - 1.62 V, 42 C, seed 2
-     - 1.62 V, 51 C, seed 10
+     - 1.98 V, 105 C, nominal
+     - 1.62 V, 64 C, seed 3
+     - 1.62 V, 25 C, seed 10
      -
    * - Error after trim at 1.62 V, worst of all parts
-     - 0.81
-     - 0.75
+     - 0.72
+     - 0.73
      - 0.81
      - C
    * - Error after trim at 1.8 V, worst of all parts
+     - 0.66
+     - 0.63
      - 0.68
-     - 0.67
-     - 0.76
      - C
    * - Error after trim at 1.98 V, worst of all parts
-     - 0.73
+     - 0.75
      - 0.71
-     - 0.78
+     - 0.76
      - C
    * - Error after trim, nominal part
-     - 0.65
+     - 0.75
      - 0.71
-     - 0.78
+     - 0.71
      - C
    * - Trim codes at 0 and 85 C, nominal part
-     - 1809, 2317
+     - 1808, 2317
      - 1805, 2313
-     - 1810, 2318
+     - 1809, 2317
      - count
    * - Capacitor ratio α
      - 12.000
@@ -576,39 +579,39 @@ and passives.
      - 12.000
      -
    * - Op-amp DC gain, biased by the bias cell
-     - 77.45
-     - 79.10
-     - 69.27
+     - 78.27
+     - 78.34
+     - 76.69
      - dB
    * - Integrator leak per cycle
-     - 292
-     - 241
-     - 750
+     - 266
+     - 264
+     - 319
      - ppm
    * - Fixed charge per cycle, first half
+     - -0.67
      - -0.66
-     - -0.66
-     - -0.77
+     - -0.79
      - fC
    * - Fixed charge per cycle, chopped half
-     - +0.71
+     - +0.69
      - +0.55
-     - +0.83
+     - +0.82
      - fC
    * - kT/C noise per packet, estimate
-     - 0.23
-     - 0.22
-     - 0.25
+     - 0.19
+     - 0.19
+     - 0.20
      - fC rms
    * - Shift of ve1 at the sampling instants
-     - -57
-     - -59
-     - -53
+     - -58
+     - -58
+     - -51
      - µV
    * - Shift of ΔVBE at the sampling instants
      - -59
-     - -54
-     - -51
+     - -53
+     - -49
      - µV
    * - 128-cycle count at 25 C, model / transistors / ideal
      - 61 / 61 / 61
@@ -629,7 +632,7 @@ Curves
 
 VBE and ΔVBE of the front end over temperature at tt, 1.8 V, from the
 operating points of the bias and front-end schematics (``make plots`` on
-commit 7dbe1e9).
+commit b6590a7).
 
 .. image:: opamp_open_loop.png
 
@@ -639,7 +642,7 @@ integrator load, from the schematic (the same ``make plots`` run).
 .. image:: trim_error.png
 
 Error after two-point trim against temperature at 1.62, 1.8 and 1.98 V,
-from the model at tt (``make plots`` on commit 7dbe1e9, which runs
+from the model at tt (``make plots`` on commit b6590a7, which runs
 ``signoff sim signoff/costherm.toml model --corner tt``). The lines are the nominal part, and each shaded band spans the
 10 mismatch samples at its supply. The grey lines mark the trim
 temperatures. The sawtooth is the quantization of the 1024-cycle reading,
@@ -664,6 +667,12 @@ load and an NMOS common-source second stage, all built from repeated nf=1
 units. The pair's n-well is tied to vdda. Its body effect raises \|VGS\| of
 the pair, which gives the pair its VSD at ff, 1.62 V and 105 C, and keeps
 the n-well's capacitance off the tail node.
+
+The virtual ground stays at vcm = 0.25 VDDA. Raising it would also have
+given the pair and the second stage more headroom, but it would have moved
+the operating points of the sampler's switches, the comparator's input
+stage and every model parameter, while the body tie alone leaves the input
+range 257 mV of margin at ss_cold against the 50 mV that it needs.
 
 .. list-table::
    :header-rows: 1

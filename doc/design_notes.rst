@@ -73,7 +73,9 @@ Op-amp and sizing tool
   pair 0.34 V of VSD at that point, while the input range at ss_cold keeps
   257 mV of margin. The sizing tool now bounds the pair's VSD, the second
   stage's VDSAT and the gain at that point from sweeps at ff, 105 C and
-  1.62 V. The least gain over the swing there is 69.7 dB extracted
+  1.62 V. Raising vcm would have helped too, but it moves the sampler's
+  switches, the comparator's input stage and the model, so vcm stays at
+  0.25 VDDA. The least gain over the swing there is 69.7 dB extracted
   (signoff/opamp.toml in the clean-clone CI run named in the README).
 - A single ratio of gds/ID between the ff, 105 C and the tt sweeps ran from
   0.83 to 2.05 over the NMOS fit box, so a worst-case scalar shift on the tt
@@ -245,6 +247,12 @@ differ by more than a count. CPU times are those of each run on one thread.
    * - 8bd156d (decision held on MIM)
      - 61, 121 s
      - 61, 769 s
+   * - b6590a7 (resized and redrawn op-amp)
+     - 61, 181 s
+     - 61, 1108 s
+
+The b6590a7 runs shared the machine with a clean-clone CI run, so their
+CPU times are longer than an idle machine's.
 
 The 1024-cycle conversion at tt on commit 8bd156d gave 490 against an ideal
 490 in 783 s of CPU on one thread (13.0 minutes, measured outside CI with
@@ -254,7 +262,11 @@ The same run on commit cab6fe0, whose circuits are those of 8bd156d, took
 way; in that machine's clean-clone CI run it took 18.6 minutes of wall time
 beside the other benches, and the whole of CI 21 minutes. The 20-minute
 aim for this run (costherm architecture, CPU time) is met on both
-machines, with less margin on the second.
+machines, with less margin on the second. With the resized and redrawn op-amp the
+1024-cycle conversion gives 489 against an ideal 490, and the rows of
+signoff/costherm.toml took 22.1 minutes of wall time in the clean-clone CI
+run of commit b6590a7. Its time alone on one thread was not measured
+again.
 
 Conversion benches
 ------------------
