@@ -14,7 +14,7 @@ VCM = 0.25 * VDD
 VDD_LOW = kit.CORNERS["ss_cold"]["vdd"]
 VCM_LOW = 0.25 * VDD_LOW
 IBIAS = 1e-6  # A, sunk from the bias diode M8
-# The 128-cycle conversions settle the integrator's output between vcm - 0.137 V and vcm + 0.144 V.
+# The 128-cycle conversions settle the integrator's output between vcm - 0.135 V and vcm + 0.144 V.
 SWING_DOWN = 0.14  # V, below vcm
 SWING_UP = 0.15  # V, above vcm
 OUT_LOW = VCM_LOW - SWING_DOWN  # V, lowest settled output at 1.62 V
