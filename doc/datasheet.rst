@@ -70,7 +70,8 @@ The analog core (circuits/costherm.spice) has these pins:
      - 1 MHz conversion clock
    * - en
      - input
-     - analog enable from the sequencer, high while awake
+     - analog enable from the sequencer, high while awake. It must rise
+       only after VDDA is within its range.
    * - run
      - input
      - high for the N conversion cycles
@@ -482,6 +483,9 @@ en low powers the analog blocks down:
 
 - the reference's gates go to the rails, and its start-up path is cut and
   its sense node precharged, so start-up is armed only by a rising en
+- VDDA must be within its range before a start request. If en rises before
+  VDDA is up, or is high while VDDA ramps, the reference does not start,
+  and it stays off until the next start request.
 - the vcm divider's supply switch opens
 - the op-amp's ibias rises to vdda, which turns off both stages, and o1 and
   out are parked at vssa

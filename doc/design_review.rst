@@ -288,6 +288,11 @@ The built design read and run
      - opamp_gain_extracted and opamp_phase_margin_extracted at four
        corners (signoff/opamp.toml), opamp_gain and opamp_gain_mismatch
        (signoff/costherm.toml), and ``make crossings``
+   * - en rising before VDDA is up, or high while VDDA ramps, leaves the
+       reference off until the next start request
+     - medium
+     - The datasheet requires VDDA in range before en rises
+     - The datasheet's Pins and Power-down sections. No bench runs it
 
 The plan for the drawn sensing core and the second channel
 ----------------------------------------------------------
